@@ -70,8 +70,9 @@ written, with 4 of 18 rows met and the planted fault caught. Figures in bold mis
 
 ## 3 Review runs
 
-The design review's own runs are make targets; each figure below comes from that target at the
-commit of the full run, on the schematic. ngspice's .noise is a continuous-time analysis, so the
+The design review's own runs are make targets. Each figure below comes from that target, run on
+the schematic of commit 1f5656a (the circuits of the full run), except the CPU time, which is
+from an earlier run as noted. ngspice's .noise is a continuous-time analysis, so the
 noise figures are estimates of the sampled noise of one copy, inside the cell, not sampled
 figures.
 
