@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/melsi.toml
+REVIEW  := review/review.toml
 CORNER  ?= tt
 BUILD   := build
 
@@ -13,7 +14,7 @@ VVP     := $(BUILD)/rtl/melsi_control.vvp
 SEQ     := benches/transfer_sequencer.sv
 SEQ_VVP := $(BUILD)/rtl/transfer_sequencer.vvp
 
-.PHONY: all rtl sim test pytest signoff pending bench clean
+.PHONY: all rtl sim test pytest signoff pending bench bench-review clean
 .PHONY: review-headroom review-switch review-rails review-noise review-cputime
 
 all: rtl
@@ -30,27 +31,31 @@ $(SEQ_VVP): $(SEQ)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s transfer_sequencer_cosim -o $@ $(SEQ)
 
-# eight DC levels at typical (signoff also runs the 16 MHz stretch point)
+# eight DC levels at typical, the 8 MHz point alone
 sim: rtl
-	signoff sim $(CONFIG) adc_dc --corner tt
-	@cat $(BUILD)/signoff/melsi.sim.adc_dc/spec/adc_dc/tt/post.log
+	signoff sim $(REVIEW) adc_dc --corner tt
+	@cat $(BUILD)/signoff/review.sim.adc_dc/spec/adc_dc/tt/post.log
 
 # one bench at one corner while designing: make bench BENCH=transfer CORNER=ss_hot
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# runs of the design review, each at its own corners
+bench-review: rtl
+	signoff sim $(REVIEW) $(BENCH) --corner $(CORNER)
+
+# runs of the design review, each at its own corners, from review/review.toml
+# (not run by CI); crossings: make bench-review BENCH=levels CORNER=ff_hot_low
 review-headroom: rtl
-	for corner in ss_cold ss_hot tt; do signoff sim $(CONFIG) review_headroom --corner $$corner; done
+	for corner in ss_cold ss_hot tt; do signoff sim $(REVIEW) review_headroom --corner $$corner; done
 
 review-switch:
-	for corner in ss_cold ff_cold; do signoff sim $(CONFIG) review_switch --corner $$corner; done
+	for corner in ss_cold ff_cold; do signoff sim $(REVIEW) review_switch --corner $$corner; done
 
 review-rails:
-	signoff sim $(CONFIG) review_rails --corner ss_cold
+	signoff sim $(REVIEW) review_rails --corner ss_cold
 
 review-noise:
-	for corner in ss_hot ss_cold; do signoff sim $(CONFIG) review_noise --corner $$corner; done
+	for corner in ss_hot ss_cold; do signoff sim $(REVIEW) review_noise --corner $$corner; done
 
 review-cputime: rtl
 	/usr/bin/time -f "adc_dc at ss_hot: %U s of CPU, %e s of wall time" \
