@@ -142,15 +142,4 @@ XBD4   CBD  GSD  HS   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XBD5   GSD  VDDD XBD  VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM5
 XBD6   XBD  SMP  VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM6
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-CWT    T    VSSA 20f    $ estimated wire load
-CWH    H    VSSA 10f    $ estimated wire load
-CWG    G    VSSA 10f    $ estimated wire load
-CWD    D    VSSA 10f    $ estimated wire load
-CWGC   GC   VSSA 5f     $ estimated wire load
-CWJ    JS   VSSA 5f     $ estimated wire load
-
 .ends ncopier

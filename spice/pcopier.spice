@@ -134,9 +134,4 @@ XSW  F    SMP  G    VSSA sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.
 XSD  G    SMPB G    VSSA sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ dummy, half width, both ends on G
 XCF  F    VSSA sky130_fd_pr__cap_mim_m3_1 w=4.8   l=4.8                                                 $ 46 fF on the follower side
 
-* estimated wire loads
-CW1  T    VSSA 20f
-CW2  G    VSSA 10f
-CW3  D1   VSSA 10f
-CW4  H    VSSA 10f
 .ends pcopier
