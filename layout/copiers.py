@@ -1,0 +1,670 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# copiers.py  --  draws the copier core and its leaf cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+from netlist import Mim, Mos, NetlistError, read
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+PSDM = (94, 20)
+NSDM = (93, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_PIN = (71, 16)
+CAPM = (89, 44)
+SUBCUT = (81, 53)
+
+# ----------------------------------------------------------------------------
+# Placement and wiring rules, in nm
+# ----------------------------------------------------------------------------
+
+PITCH = 480           # riser grid; every pin rises in met2 on its own grid line
+TRACK = 560           # met1 track pitch in a channel
+WIRE = 320            # met1 track and met2 riser width
+CHANNEL_MARGIN = 480  # first and last track to the rows around a channel
+SPINE = 800           # met3 spine pitch
+SPINE_WIDTH = 400
+SPINE_GAP = 2000      # last block to the first spine; MIM plates need 1.2 um
+BLOCK_GAP = 4         # grid lines between two blocks (1.7 um of implant gap)
+END_GAP = 600         # free end to end on one track
+CONTACT_TO_GATE = 140 # contact centre to gate edge: 85 + 55 (licon.11)
+GATE_HEAD = 400       # diffusion edge to gate contact centre (licon.14 0.19)
+CAP_PAD = 300         # stack pad of the column and gate contacts
+RING = 410            # tap ring width; licon.7 wants 0.12 beside a contact
+IMPLANT = 125         # implant enclosure of diffusion and tap
+NWELL_OVER = 55       # past the ring implant, so 180 past the tap
+MARGIN = 150          # content to the ring implant
+FINGER_MAX = 4000     # finger width for short devices
+FINGER_LONG = 10000   # finger width limit for long devices and MOS capacitors
+ROW_ASPECT = 1.3      # row width over the square root of the drawn area
+
+
+def snap(value):
+    return int(round(value / 5.0)) * 5
+
+
+class Shapes:
+    """Rectangles in nm, moved as one block."""
+
+    def __init__(self):
+        self.rects = []
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        self.rects.append((layer, x0, y0, x1, y1))
+
+    def box(self, layer, x, y, width, height):
+        self.rect(layer, x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+    def label(self, layer, text, x, y):
+        self.labels.append((layer, text, x, y))
+
+    def add(self, other, dx, dy):
+        for layer, x0, y0, x1, y1 in other.rects:
+            self.rects.append((layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        for layer, text, x, y in other.labels:
+            self.labels.append((layer, text, x + dx, y + dy))
+
+    def cell(self, name):
+        cell = gdstk.Cell(name)
+        merged = {}
+        for layer, x0, y0, x1, y1 in self.rects:
+            merged.setdefault(layer, []).append(
+                gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000)))
+        for layer, polygons in sorted(merged.items()):
+            for polygon in gdstk.boolean(polygons, [], "or", layer=layer[0], datatype=layer[1]):
+                cell.add(polygon)
+        for layer, text, x, y in self.labels:
+            cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+        return cell
+
+
+# ----------------------------------------------------------------------------
+# Contacts and stacks
+# ----------------------------------------------------------------------------
+
+def stack_to_met2(shapes, x, y):
+    """li pad up to a via1; the met2 riser starts here."""
+    shapes.box(LI, x, y, 330, 330)
+    shapes.box(MCON, x, y, 170, 170)
+    shapes.box(MET1, x, y, WIRE, WIRE)
+    shapes.box(VIA1, x, y, 150, 150)
+
+
+def licon_column(shapes, x, y0, y1):
+    """Contacts up a diffusion column from y0 to y1 (diffusion edges)."""
+    count = max(1, (y1 - y0 - 120 - 170) // 340 + 1)
+    if count == 1:
+        centres = [snap((y0 + y1) / 2)]
+    else:
+        step = (y1 - y0 - 120 - 170) / (count - 1)
+        centres = [snap(y0 + 145 + i * step) for i in range(count)]
+    for yc in centres:
+        shapes.box(LICON, x, yc, 170, 170)
+    return centres[0] - 85 - 80
+
+
+# ----------------------------------------------------------------------------
+# Fingers and strips
+# ----------------------------------------------------------------------------
+
+class Finger:
+    def __init__(self, device, gate, left, right, length):
+        self.device = device
+        self.gate = gate
+        self.left = left
+        self.right = right
+        self.length = length
+
+
+class Strip:
+    """Fingers of one width on one diffusion, columns shared where nets agree."""
+
+    def __init__(self, kind, body, width, fingers, order):
+        self.kind = kind
+        self.body = body
+        self.width = width
+        self.fingers = fingers
+        self.order = order
+        for a, b in zip(fingers, fingers[1:]):
+            if a.right != b.left:
+                raise ValueError("strip columns disagree")
+
+    def steps(self, finger):
+        half = math.ceil((finger.length + 2 * CONTACT_TO_GATE) / (2 * PITCH))
+        return 2 * max(1, half)
+
+    def span(self):
+        return sum(self.steps(finger) for finger in self.fingers)
+
+    def draw(self, shapes, k0, y0):
+        """Columns from grid line k0, diffusion from y0. Returns the pins."""
+        pins = []
+        y1 = y0 + self.width
+        implant = NSDM if self.kind == "n" else PSDM
+        columns = [(k0, self.fingers[0].left)]
+        k = k0
+        for finger in self.fingers:
+            k += self.steps(finger)
+            columns.append((k, finger.right))
+        x_first = columns[0][0] * PITCH
+        x_last = columns[-1][0] * PITCH
+        shapes.rect(DIFF, x_first - 145, y0, x_last + 145, y1)
+        shapes.rect(implant, x_first - 145 - IMPLANT, y0 - IMPLANT, x_last + 145 + IMPLANT, y1 + IMPLANT)
+
+        stack_y = y1 + 300
+        for kc, net in columns:
+            x = kc * PITCH
+            bottom = licon_column(shapes, x, y0, y1)
+            shapes.rect(LI, x - 85, bottom, x + 85, stack_y)
+            stack_to_met2(shapes, x, stack_y)
+            pins.append((kc, stack_y, net))
+
+        gate_y = y0 - GATE_HEAD
+        heads = []
+        for (kc, _), finger in zip(columns, self.fingers):
+            kg = kc + self.steps(finger) // 2
+            x = kg * PITCH
+            left = x - finger.length // 2
+            shapes.rect(POLY, left, gate_y, left + finger.length, y1 + 130)
+            shapes.box(POLY, x, gate_y, 330, 330)
+            shapes.box(LICON, x, gate_y, 170, 170)
+            stack_to_met2(shapes, x, gate_y)
+            pins.append((kg, gate_y, finger.gate))
+            heads.append(x)
+        shapes.rect(NPC, heads[0] - 185, gate_y - 185, heads[-1] + 185, gate_y + 185)
+        return pins, stack_y + 165, gate_y - 165
+
+
+def fingers_of(device, width):
+    count = device.w // width
+    fingers = []
+    left, right = device.source, device.drain
+    for _ in range(count):
+        fingers.append(Finger(device.name, device.gate, left, right, device.l))
+        left, right = right, left
+    return fingers
+
+
+def finger_width(device, limit=None):
+    """Widest finger on the 5 nm grid under the limit for this length."""
+    if limit is None:
+        limit = FINGER_MAX if device.l < 2000 else min(FINGER_LONG, max(FINGER_MAX, device.l))
+    for count in range(1, device.w // 420 + 1):
+        if device.w % count == 0 and (device.w // count) % 5 == 0 and device.w // count <= limit:
+            return device.w // count
+    return device.w
+
+
+def chain(groups):
+    """Join finger lists so that each starts with the net the last one ended on."""
+    fingers = []
+    for group in groups:
+        if fingers and group[0].left != fingers[-1].right:
+            group = [Finger(f.device, f.gate, f.right, f.left, f.length) for f in reversed(group)]
+        fingers.extend(group)
+    return fingers
+
+
+def memory_pair(devices):
+    """The memory switch and its dummy, drawn mirror-symmetric about the stored node.
+
+    The dummy has both ends on the stored node. The switch fingers are split
+    into two equal halves, one on each side, so that every gate line couples
+    to the stored node from both sides alike.
+    """
+    dummies = [d for d in devices if d.drain == d.source != d.body]
+    strips = []
+    for dummy in dummies:
+        node = dummy.drain
+        switches = [d for d in devices if d is not dummy and d.kind == dummy.kind
+                    and d.l == dummy.l and d.gate != node and d.drain != d.source
+                    and node in (d.drain, d.source)]
+        width = dummy.w
+        total = sum(d.w for d in switches)
+        if not switches or any(d.w % width for d in switches) or (total // width) % 2:
+            print(f"note: {dummy.name} not drawn as a symmetric pair", file=sys.stderr)
+            continue
+        units = []
+        for device in switches:
+            outer = device.source if device.drain == node else device.drain
+            units += [(device, outer)] * (device.w // width)
+        half = len(units) // 2
+        right = []
+        for index, (device, outer) in enumerate(units[half:]):
+            a, b = (node, outer) if index % 2 == 0 else (outer, node)
+            right.append(Finger(device.name, device.gate, a, b, device.l))
+        left = []
+        for index, (device, outer) in enumerate(units[:half]):
+            a, b = (outer, node) if index % 2 == 0 else (node, outer)
+            left.insert(0, Finger(device.name, device.gate, a, b, device.l))
+        centre = Finger(dummy.name, dummy.gate, node, node, dummy.l)
+        fingers = left + [centre] + right
+        order = min(devices.index(d) for d in switches + [dummy])
+        strips.append((Strip(dummy.kind, dummy.body, width, fingers, order), switches + [dummy], node))
+    return strips
+
+
+def build_strips(devices):
+    """Strips of one subcircuit: the memory pair, unit arrays, single devices."""
+    strips = []
+    used = set()
+    stored = set()
+    for strip, members, node in memory_pair(devices):
+        strips.append(strip)
+        used.update(d.name for d in members)
+        stored.add(node)
+
+    arrays = {}
+    for index, device in enumerate(devices):
+        if device.name in used:
+            continue
+        key = (device.kind, device.drain, device.gate, device.source, device.body, device.w, device.l)
+        arrays.setdefault(key, []).append((index, device))
+
+    for units in arrays.values():
+        order, first = units[0]
+        width = finger_width(first)
+        per_unit = first.w // width
+        copying = first.gate in stored and first.source == first.body
+        if copying and (per_unit * len(units)) % 2:
+            halved = width // 2
+            if halved >= 420 and halved % 5 == 0:
+                width = halved
+        fingers = chain([fingers_of(device, width) for _, device in units])
+
+        # the copying transistor gets an off dummy at each end of its array
+        if copying and fingers[0].left == fingers[-1].right == first.source:
+            dummy = Finger(None, first.source, first.source, first.source, first.l)
+            fingers = [dummy] + fingers + [dummy]
+        strips.append(Strip(first.kind, first.body, width, fingers, order))
+    return sorted(strips, key=lambda strip: strip.order)
+
+
+# ----------------------------------------------------------------------------
+# Blocks: a ringed group of strips, or a MIM capacitor
+# ----------------------------------------------------------------------------
+
+class Block:
+    def __init__(self, shapes, span, height, pins, name):
+        self.shapes = shapes
+        self.span = span        # grid lines it takes, gap not included
+        self.height = height
+        self.pins = pins        # (grid line, y, net)
+        self.name = name
+
+
+def ring(shapes, kind, net, x0, y0, x1, y1):
+    """Tap ring whose implant runs from the box (x0, y0, x1, y1) outwards."""
+    outer = (x0 - 2 * IMPLANT - RING, y0 - 2 * IMPLANT - RING, x1 + 2 * IMPLANT + RING, y1 + 2 * IMPLANT + RING)
+    implant = PSDM if kind == "n" else NSDM
+    ox0, oy0, ox1, oy1 = outer
+    for layer, grow in ((implant, 0), (TAP, -IMPLANT), (LI, -IMPLANT - 40)):
+        a0, b0, a1, b1 = ox0 - grow, oy0 - grow, ox1 + grow, oy1 + grow
+        c0, d0, c1, d1 = x0 + grow, y0 + grow, x1 - grow, y1 - grow
+        shapes.rect(layer, a0, b0, a1, d0)
+        shapes.rect(layer, a0, d1, a1, b1)
+        shapes.rect(layer, a0, d0, c0, d1)
+        shapes.rect(layer, c1, d0, a1, d1)
+    mid = IMPLANT + RING // 2
+    xs = range(ox0 + mid, ox1 - mid + 1, 510)
+    ys = range(oy0 + mid + 510, oy1 - mid - 509, 510)
+    for x in xs:
+        shapes.box(LICON, x, oy0 + mid, 170, 170)
+        shapes.box(LICON, x, oy1 - mid, 170, 170)
+    for y in ys:
+        shapes.box(LICON, ox0 + mid, y, 170, 170)
+        shapes.box(LICON, ox1 - mid, y, 170, 170)
+    return outer
+
+
+def device_block(kind, body, strips, name):
+    """Strips side by side in one ring of their body net."""
+    shapes = Shapes()
+    pins = []
+    ring_width = 2 * IMPLANT + RING
+    floor = ring_width + MARGIN + 585
+    diff_y = floor + GATE_HEAD
+    top = 0
+    k = 3
+    for strip in strips:
+        strip_pins, strip_top, _ = strip.draw(shapes, k, diff_y)
+        pins += strip_pins
+        top = max(top, strip_top)
+        k += strip.span() + 2
+    k_last = k - 2
+
+    inner = (PITCH + RING // 2 + IMPLANT, ring_width, (k_last + 2) * PITCH - RING // 2 - IMPLANT, top + MARGIN)
+    implant = NSDM if kind == "n" else PSDM
+    shapes.rect(implant, *inner)
+    outer = ring(shapes, kind, body, *inner)
+
+    ring_y = outer[3] - IMPLANT - RING // 2
+    x = PITCH
+    shapes.box(MCON, x, ring_y, 170, 170)
+    shapes.box(MET1, x, ring_y, WIRE, WIRE)
+    shapes.box(VIA1, x, ring_y, 150, 150)
+    pins.append((1, ring_y, body))
+
+    if kind == "p":
+        shapes.rect(NWELL, outer[0] - NWELL_OVER, outer[1] - NWELL_OVER, outer[2] + NWELL_OVER, outer[3] + NWELL_OVER)
+    elif body != "VSSA":
+        # an nfet body off VSSA sits on its own cut of the substrate
+        shapes.rect(SUBCUT, outer[0] - 500, outer[1] - 500, outer[2] + 500, outer[3] + 500)
+    return Block(shapes, k_last + 2, outer[3], pins, name)
+
+
+def mim_block(device):
+    """MIM capacitor; bottom plate on met3, top plate brought out on met4."""
+    shapes = Shapes()
+    x0, y0 = 440, 440
+    x1, y1 = x0 + device.w, y0 + device.l
+    shapes.rect(CAPM, x0, y0, x1, y1)
+    shapes.rect(MET3, x0 - 140, y0 - 140, x1 + 140, y1 + 140)
+    shapes.rect(MET4, x0, y0, x1, y1)
+    for x in range(x0 + 140 + 100, x1 - 140 - 99, 400):
+        for y in range(y0 + 140 + 100, y1 - 140 - 99, 400):
+            shapes.box(VIA3, x, y, 200, 200)
+
+    # bottom plate tab
+    k_bottom = 2
+    xb = k_bottom * PITCH
+    plate_top = y1 + 140
+    shapes.rect(MET3, xb - 200, plate_top - 10, xb + 200, plate_top + 700)
+    yb = plate_top + 450
+    shapes.box(VIA2, xb, yb, 200, 200)
+    shapes.box(MET2, xb, yb, 400, 400)
+
+    # top plate, through met4 to a met3 island 1.2 um clear of the bottom plate
+    k_top = max(k_bottom + 2, (x1 - 250) // PITCH)
+    xt = k_top * PITCH
+    if xt + 250 > x1:
+        raise ValueError(f"{device.name}: too narrow to bring out its top plate")
+    yi = plate_top + 1300 + 400
+    shapes.rect(MET3, xt - 250, yi - 400, xt + 250, yi + 400)
+    shapes.rect(MET4, xt - 250, y1 - 10, xt + 250, yi + 400)
+    shapes.box(VIA3, xt, yi + 180, 200, 200)
+    shapes.box(VIA2, xt, yi - 180, 200, 200)
+    shapes.box(MET2, xt, yi - 180, 400, 400)
+
+    span = math.ceil((x1 + 140 + 300) / PITCH)
+    pins = [(k_bottom, yb, device.bottom), (k_top, yi - 180, device.top)]
+    return Block(shapes, span, yi + 400, pins, device.name)
+
+
+# ----------------------------------------------------------------------------
+# Leaf cell: clusters, rows, channels, spines
+# ----------------------------------------------------------------------------
+
+def clusters(subckt):
+    """Strips grouped by device type and body, then the MIM capacitors."""
+    mos = [d for d in subckt.devices if isinstance(d, Mos)]
+    groups = {}
+    for strip in build_strips(mos):
+        groups.setdefault((strip.kind, strip.body), []).append(strip)
+    ordered = sorted(groups.items(), key=lambda item: item[1][0].order)
+    caps = [d for d in subckt.devices if isinstance(d, Mim)]
+    return ordered, caps
+
+
+def rows_of(subckt):
+    groups, caps = clusters(subckt)
+    area = sum(s.span() * PITCH * (s.width + 6000) for _, strips in groups for s in strips)
+    area += sum((c.w + 3000) * (c.l + 4000) for c in caps)
+    widest = max([s.span() + 12 for _, strips in groups for s in strips]
+                 + [math.ceil((c.w + 1000) / PITCH) + BLOCK_GAP for c in caps])
+    limit = max(widest, int(ROW_ASPECT * math.sqrt(area) / PITCH))
+
+    rows = [[]]
+    used = 0
+    for (kind, body), strips in groups:
+        pending = []
+        for strip in strips:
+            need = strip.span() + 2 + (6 if not pending else 0)
+            if used + need > limit and (pending or rows[-1]):
+                if pending:
+                    rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
+                    pending = []
+                rows.append([])
+                used = 0
+                need = strip.span() + 8
+            pending.append(strip)
+            used += need
+        rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
+        used += BLOCK_GAP
+    for cap in caps:
+        block = mim_block(cap)
+        if used + block.span > limit and rows[-1]:
+            rows.append([])
+            used = 0
+        rows[-1].append(block)
+        used += block.span + BLOCK_GAP
+    return [row for row in rows if row]
+
+
+def pack(intervals):
+    """Left-edge channel assignment: net -> track index."""
+    tracks = []
+    result = {}
+    for left, right, net in sorted(intervals):
+        for index, end in enumerate(tracks):
+            if left - end >= END_GAP + WIRE:
+                tracks[index] = right
+                result[net] = index
+                break
+        else:
+            result[net] = len(tracks)
+            tracks.append(right)
+    return result, len(tracks)
+
+
+def draw_leaf(subckt):
+    if subckt.loads:
+        names = ", ".join(load[1] for load in subckt.loads)
+        raise NetlistError(f"{subckt.name}: ideal capacitors ({names}) can't be drawn")
+    if subckt.instances:
+        raise NetlistError(f"{subckt.name}: a leaf cell holds devices only")
+
+    rows = rows_of(subckt)
+
+    # blocks along each row, on the grid
+    placed = []
+    right_edge = 0
+    for row in rows:
+        k = 0
+        line = []
+        for block in row:
+            line.append((k, block))
+            k += block.span + BLOCK_GAP
+        placed.append(line)
+        right_edge = max(right_edge, (k - BLOCK_GAP) * PITCH)
+
+    # nets that leave their row get a met3 spine
+    rows_of_net = {}
+    for index, line in enumerate(placed):
+        for k, block in line:
+            for kp, _, net in block.pins:
+                rows_of_net.setdefault(net, set()).add(index)
+    spined = [net for net in subckt.ports]
+    spined += sorted(net for net, where in rows_of_net.items()
+                     if len(where) > 1 and net not in spined)
+    spine_x = {net: right_edge + SPINE_GAP + i * SPINE for i, net in enumerate(spined)}
+
+    shapes = Shapes()
+    y = 0
+    stacks = {}
+    for line in placed:
+        height = max(block.height for _, block in line)
+        spans = {}
+        risers = []
+        for k, block in line:
+            shapes.add(block.shapes, k * PITCH, y)
+            for kp, yp, net in block.pins:
+                x = (k + kp) * PITCH
+                risers.append((x, y + yp, net))
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+        for net in spans:
+            if net in spine_x:
+                spans[net] = (spans[net][0], spine_x[net])
+        track, count = pack([(low, high, net) for net, (low, high) in spans.items()])
+        base = y + height + CHANNEL_MARGIN
+        track_y = {net: base + index * TRACK for net, index in track.items()}
+        for x, yp, net in risers:
+            shapes.rect(MET2, x - WIRE // 2, yp - 160, x + WIRE // 2, track_y[net] + 160)
+            shapes.box(VIA1, x, track_y[net], 150, 150)
+        for net, (low, high) in spans.items():
+            extra = 40 if net in spine_x else 0
+            shapes.rect(MET1, low - 160 - extra, track_y[net] - 160, high + 160 + extra, track_y[net] + 160)
+            if net in spine_x:
+                xs = spine_x[net]
+                shapes.box(VIA1, xs, track_y[net], 150, 150)
+                shapes.box(MET2, xs, track_y[net], 400, 400)
+                shapes.box(VIA2, xs, track_y[net], 200, 200)
+                stacks.setdefault(net, []).append(track_y[net])
+        y = base + max(count - 1, 0) * TRACK + CHANNEL_MARGIN
+
+    top = y
+    for net, xs in spine_x.items():
+        ys = stacks.get(net)
+        if not ys:
+            # a port with no device still needs its labelled pin
+            print(f"note: {subckt.name} port {net} reaches no device", file=sys.stderr)
+            ys = [top - 1200]
+            shapes.box(VIA2, xs, ys[0], 200, 200)
+            shapes.box(MET2, xs, ys[0], 400, 400)
+        high = top if net in subckt.ports else max(ys) + 200
+        shapes.rect(MET3, xs - SPINE_WIDTH // 2, min(ys) - 200, xs + SPINE_WIDTH // 2, high)
+        if net in subckt.ports:
+            shapes.rect(MET3_PIN, xs - SPINE_WIDTH // 2, top - 800, xs + SPINE_WIDTH // 2, top)
+            shapes.label(MET3_PIN, net, xs, top - 400)
+
+    width = right_edge + SPINE_GAP + (len(spined) - 1) * SPINE + SPINE_WIDTH // 2
+    ports = {net: spine_x[net] for net in subckt.ports}
+    return shapes, width, top, ports
+
+
+# ----------------------------------------------------------------------------
+# Core: leaf cells side by side, wired in met4 above them
+# ----------------------------------------------------------------------------
+
+CORE_GAP = 6000
+CORE_TRACK = 800
+
+
+def draw_core(core, leaves, library):
+    shapes = Shapes()
+    references = []
+    x = 0
+    pins = []
+    tops = []
+    for instance in core.instances:
+        if instance.cell not in leaves:
+            raise NetlistError(f"core: {instance.name} is a {instance.cell}, which is not drawn")
+        cell, width, height, ports, port_order = leaves[instance.cell]
+        if len(instance.nets) != len(port_order):
+            raise NetlistError(f"core: {instance.name} has {len(instance.nets)} nets for {len(port_order)} ports")
+        references.append(gdstk.Reference(library[instance.cell], (x / 1000, 0)))
+        for port, net in zip(port_order, instance.nets):
+            pins.append((x + ports[port], height, net))
+        tops.append(height)
+        x += width + CORE_GAP
+
+    spans = {}
+    for xp, _, net in pins:
+        low, high = spans.get(net, (xp, xp))
+        spans[net] = (min(low, xp), max(high, xp))
+    for net in core.ports:
+        if net not in spans:
+            raise NetlistError(f"core: port {net} reaches no block")
+    track, count = pack([(low, high, net) for net, (low, high) in spans.items()])
+    base = max(tops) + 2000
+    for xp, yp, net in pins:
+        ty = base + track[net] * CORE_TRACK
+        shapes.rect(MET3, xp - SPINE_WIDTH // 2, yp, xp + SPINE_WIDTH // 2, ty + 250)
+        shapes.box(VIA3, xp, ty, 200, 200)
+    for net, (low, high) in spans.items():
+        ty = base + track[net] * CORE_TRACK
+        shapes.rect(MET4, low - 250, ty - 200, high + 250, ty + 200)
+        if net in core.ports:
+            shapes.rect(MET4_PIN, low - 250, ty - 200, low + 250, ty + 200)
+            shapes.label(MET4_PIN, net, low, ty)
+    cell = shapes.cell("core")
+    for reference in references:
+        cell.add(reference)
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+LEAVES = ("ncopier", "pcopier", "routing")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the copier core from its netlists.")
+    parser.add_argument("--spice", default="spice", help="folder of the block netlists")
+    parser.add_argument("--out", default="build/layout", help="folder for the GDS files")
+    args = parser.parse_args()
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    leaves = {}
+    library = {}
+    try:
+        for name in LEAVES:
+            subckt = read(Path(args.spice) / f"{name}.spice", name)
+            shapes, width, height, ports = draw_leaf(subckt)
+            cell = shapes.cell(name)
+            gds = gdstk.Library(name, unit=1e-6, precision=1e-9)
+            gds.add(cell)
+            gds.write_gds(out / f"{name}.gds")
+            leaves[name] = (cell, width, height, ports, subckt.ports)
+            library[name] = cell
+            count = len(subckt.devices)
+            print(f"{name}: {width / 1000:.2f} x {height / 1000:.2f} um, {count} devices")
+
+        core = read(Path(args.spice) / "core.spice", "core")
+        top = draw_core(core, leaves, library)
+        gds = gdstk.Library("core", unit=1e-6, precision=1e-9)
+        gds.add(top, *library.values())
+        gds.write_gds(out / "core.gds")
+        box = top.bounding_box()
+        print(f"core: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+    except (NetlistError, ValueError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
