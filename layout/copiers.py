@@ -44,7 +44,8 @@ SUBCUT = (81, 53)
 
 PITCH = 480           # riser grid; every pin rises in met2 on its own grid line
 TRACK = 560           # met1 track pitch in a channel
-WIRE = 320            # met1 track and met2 riser width
+WIRE = 320            # via pads on met1 and met2
+LINE = 200            # met1 track and met2 riser width between the pads
 CHANNEL_MARGIN = 480  # first and last track to the rows around a channel
 SPINE = 800           # met3 spine pitch
 SPINE_WIDTH = 400
@@ -148,12 +149,13 @@ class Finger:
 class Strip:
     """Fingers of one width on one diffusion, columns shared where nets agree."""
 
-    def __init__(self, kind, body, width, fingers, order):
+    def __init__(self, kind, body, width, fingers, order, section=0):
         self.kind = kind
         self.body = body
         self.width = width
         self.fingers = fingers
         self.order = order
+        self.section = section
         for a, b in zip(fingers, fingers[1:]):
             if a.right != b.left:
                 raise ValueError("strip columns disagree")
@@ -269,7 +271,8 @@ def memory_pair(devices):
         centre = Finger(dummy.name, dummy.gate, node, node, dummy.l)
         fingers = left + [centre] + right
         order = min(devices.index(d) for d in switches + [dummy])
-        strips.append((Strip(dummy.kind, dummy.body, width, fingers, order), switches + [dummy], node))
+        strip = Strip(dummy.kind, dummy.body, width, fingers, order, devices[order].section)
+        strips.append((strip, switches + [dummy], node))
     return strips
 
 
@@ -305,7 +308,7 @@ def build_strips(devices):
         if copying and fingers[0].left == fingers[-1].right == first.source:
             dummy = Finger(None, first.source, first.source, first.source, first.l)
             fingers = [dummy] + fingers + [dummy]
-        strips.append(Strip(first.kind, first.body, width, fingers, order))
+        strips.append(Strip(first.kind, first.body, width, fingers, order, first.section))
     return sorted(strips, key=lambda strip: strip.order)
 
 
@@ -424,49 +427,75 @@ def mim_block(device):
 # Leaf cell: clusters, rows, channels, spines
 # ----------------------------------------------------------------------------
 
-def clusters(subckt):
-    """Strips grouped by device type and body, then the MIM capacitors."""
+def sections(subckt):
+    """Each ruled section of the netlist, as clusters of one device type and
+    body, and MIM capacitors, in the order they first appear."""
     mos = [d for d in subckt.devices if isinstance(d, Mos)]
-    groups = {}
+    items = []
     for strip in build_strips(mos):
-        groups.setdefault((strip.kind, strip.body), []).append(strip)
-    ordered = sorted(groups.items(), key=lambda item: item[1][0].order)
-    caps = [d for d in subckt.devices if isinstance(d, Mim)]
-    return ordered, caps
+        position = subckt.devices.index(mos[strip.order])
+        items.append((strip.section, position, (strip.kind, strip.body), strip))
+    for cap in subckt.devices:
+        if isinstance(cap, Mim):
+            items.append((cap.section, subckt.devices.index(cap), ("mim", cap.name), cap))
+    result = {}
+    for section, position, key, item in sorted(items, key=lambda entry: entry[:2]):
+        result.setdefault(section, {}).setdefault(key, []).append(item)
+    return [list(groups.items()) for _, groups in sorted(result.items())]
+
+
+def cluster_span(key, items):
+    if key[0] == "mim":
+        return math.ceil((items[0].w + 580 + 300) / PITCH) + BLOCK_GAP
+    return sum(strip.span() + 2 for strip in items) + 6 + BLOCK_GAP
 
 
 def rows_of(subckt):
-    groups, caps = clusters(subckt)
-    area = sum(s.span() * PITCH * (s.width + 6000) for _, strips in groups for s in strips)
-    area += sum((c.w + 3000) * (c.l + 4000) for c in caps)
-    widest = max([s.span() + 12 for _, strips in groups for s in strips]
-                 + [math.ceil((c.w + 1000) / PITCH) + BLOCK_GAP for c in caps])
+    """Sections in netlist order, a section kept in one row where it fits."""
+    groups = sections(subckt)
+    area = 0
+    widest = 0
+    for section in groups:
+        for key, items in section:
+            span = cluster_span(key, items)
+            if key[0] == "mim":
+                area += span * PITCH * (items[0].l + 4000)
+                widest = max(widest, span)
+            else:
+                area += sum(s.span() * PITCH * (s.width + 6000) for s in items)
+                widest = max([widest] + [s.span() + 12 for s in items])
     limit = max(widest, int(ROW_ASPECT * math.sqrt(area) / PITCH))
 
     rows = [[]]
     used = 0
-    for (kind, body), strips in groups:
-        pending = []
-        for strip in strips:
-            need = strip.span() + 2 + (6 if not pending else 0)
-            if used + need > limit and (pending or rows[-1]):
-                if pending:
-                    rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
-                    pending = []
-                rows.append([])
-                used = 0
-                need = strip.span() + 8
-            pending.append(strip)
-            used += need
-        rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
-        used += BLOCK_GAP
-    for cap in caps:
-        block = mim_block(cap)
-        if used + block.span > limit and rows[-1]:
+    for section in groups:
+        need = sum(cluster_span(key, items) for key, items in section)
+        if used and used + need > limit:
             rows.append([])
             used = 0
-        rows[-1].append(block)
-        used += block.span + BLOCK_GAP
+        for (kind, body), items in section:
+            if kind == "mim":
+                block = mim_block(items[0])
+                if used and used + block.span > limit:
+                    rows.append([])
+                    used = 0
+                rows[-1].append(block)
+                used += block.span + BLOCK_GAP
+                continue
+            pending = []
+            for strip in items:
+                need = strip.span() + 2 + (6 if not pending else 0)
+                if used + need > limit and (pending or rows[-1]):
+                    if pending:
+                        rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
+                        pending = []
+                    rows.append([])
+                    used = 0
+                    need = strip.span() + 8
+                pending.append(strip)
+                used += need
+            rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
+            used += BLOCK_GAP
     return [row for row in rows if row]
 
 
@@ -539,11 +568,18 @@ def draw_leaf(subckt):
         base = y + height + CHANNEL_MARGIN
         track_y = {net: base + index * TRACK for net, index in track.items()}
         for x, yp, net in risers:
-            shapes.rect(MET2, x - WIRE // 2, yp - 160, x + WIRE // 2, track_y[net] + 160)
-            shapes.box(VIA1, x, track_y[net], 150, 150)
+            ty = track_y[net]
+            shapes.rect(MET2, x - LINE // 2, yp, x + LINE // 2, ty)
+            shapes.box(MET2, x, yp, 260, WIRE)
+            shapes.box(MET2, x, ty, 260, WIRE)
+            shapes.box(MET1, x, ty, WIRE, 260)
+            shapes.box(VIA1, x, ty, 150, 150)
         for net, (low, high) in spans.items():
-            extra = 40 if net in spine_x else 0
-            shapes.rect(MET1, low - 160 - extra, track_y[net] - 160, high + 160 + extra, track_y[net] + 160)
+            ty = track_y[net]
+            if net in spine_x:
+                shapes.box(MET1, spine_x[net], ty, 400, 400)
+            high = max(high, low + 600)
+            shapes.rect(MET1, low, ty - LINE // 2, high, ty + LINE // 2)
             if net in spine_x:
                 xs = spine_x[net]
                 shapes.box(VIA1, xs, track_y[net], 150, 150)

@@ -25,6 +25,7 @@ class Mos:
     body: str
     w: int
     l: int
+    section: int = 0
 
 
 @dataclass
@@ -34,6 +35,7 @@ class Mim:
     bottom: str
     w: int
     l: int
+    section: int = 0
 
 
 @dataclass
@@ -63,9 +65,19 @@ def nanometres(text, where):
     return int(value)
 
 
+def is_rule(line):
+    return line.startswith("*") and line[1:].strip().startswith("-" * 10)
+
+
 def logical_lines(text):
+    """Element lines with continuations joined; a ruled title gives the line
+    ('section', title)."""
     lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
+    raw_lines = text.splitlines()
+    for number, raw in enumerate(raw_lines, 1):
+        if is_rule(raw) and number + 1 < len(raw_lines) and is_rule(raw_lines[number + 1]):
+            lines.append((number, "*section " + raw_lines[number][1:].strip()))
+            continue
         line = raw.split("$", 1)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -130,9 +142,13 @@ def read(path, name):
         raise NetlistError(f"{path}: {error.strerror}")
 
     found = None
+    section = 0
     for number, line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
+        if head == "*section":
+            section += 1
+            continue
         if head == ".subckt":
             if found is not None and not found[1]:
                 raise NetlistError(f"{path} line {number}: nested .subckt")
@@ -155,6 +171,7 @@ def read(path, name):
             raise NetlistError(f"{path} {error}")
         subckt = found[0]
         if isinstance(element, (Mos, Mim)):
+            element.section = section
             subckt.devices.append(element)
         elif isinstance(element, Instance):
             subckt.instances.append(element)
