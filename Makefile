@@ -14,7 +14,7 @@ VVP     := $(BUILD)/rtl/melsi_control.vvp
 SEQ     := benches/transfer_sequencer.sv
 SEQ_VVP := $(BUILD)/rtl/transfer_sequencer.vvp
 
-.PHONY: all rtl sim test pytest signoff pending bench bench-review clean
+.PHONY: all rtl sim test pytest signoff pending bench bench-review layout clean
 .PHONY: review-headroom review-switch review-rails review-noise review-cputime
 
 all: rtl
@@ -30,6 +30,14 @@ $(VVP): $(RTL) $(COSIM)
 $(SEQ_VVP): $(SEQ)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s transfer_sequencer_cosim -o $@ $(SEQ)
+
+# copier core layout, drawn from the block netlists every time (under a second)
+layout:
+	$(PYTHON) layout/copiers.py --spice spice --out $(BUILD)/layout
+
+# picture of the core for the documentation
+doc/core_layout.png: layout/copiers.py layout/netlist.py spice/ncopier.spice spice/pcopier.spice spice/routing.spice spice/core.spice
+	$(PYTHON) layout/copiers.py --spice spice --out $(BUILD)/layout --png $@
 
 # eight DC levels at typical, the 8 MHz point alone
 sim: rtl

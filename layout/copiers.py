@@ -666,10 +666,24 @@ def draw_core(core, leaves, library):
 LEAVES = ("ncopier", "pcopier", "routing")
 
 
+def picture(gds, png):
+    import os
+    import klayout.lay
+
+    view = klayout.lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(str(gds))
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1400, 700)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the copier core from its netlists.")
     parser.add_argument("--spice", default="spice", help="folder of the block netlists")
     parser.add_argument("--out", default="build/layout", help="folder for the GDS files")
+    parser.add_argument("--png", help="also draw the core into this picture (needs KLayout's module)")
     args = parser.parse_args()
 
     out = Path(args.out)
@@ -696,6 +710,8 @@ def main():
         gds.write_gds(out / "core.gds")
         box = top.bounding_box()
         print(f"core: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
+        if args.png:
+            picture(out / "core.gds", args.png)
     except (NetlistError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
