@@ -10,6 +10,9 @@
 
 .options reltol=1e-5 abstol=1e-14 method=gear
 
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/phases.spice
+
 * ----------------------------------------------------------------------------
 * Fixtures
 * ----------------------------------------------------------------------------
