@@ -500,19 +500,36 @@ def rows_of(subckt):
 
 
 def pack(intervals):
-    """Left-edge channel assignment: net -> track index."""
-    tracks = []
+    """Left-edge channel assignment of (left, right, key, tracks) items:
+    key -> index of its lowest track."""
+    ends = []
     result = {}
-    for left, right, net in sorted(intervals):
-        for index, end in enumerate(tracks):
-            if left - end >= END_GAP + WIRE:
-                tracks[index] = right
-                result[net] = index
+    for left, right, key, count in sorted(intervals):
+        index = 0
+        while True:
+            free = all(i >= len(ends) or left - ends[i] >= END_GAP + WIRE for i in range(index, index + count))
+            if free:
                 break
-        else:
-            result[net] = len(tracks)
-            tracks.append(right)
-    return result, len(tracks)
+            index += 1
+        while len(ends) < index + count:
+            ends.append(-10 ** 9)
+        for i in range(index, index + count):
+            ends[i] = right
+        result[key] = index
+    return result, len(ends)
+
+
+def stored_nodes(subckt):
+    """Storage gates of the memory pairs, each with the net that shields it."""
+    return {d.drain: d.body for d in subckt.devices
+            if isinstance(d, Mos) and d.drain == d.source != d.body}
+
+
+def stack_to_met3(shapes, x, y):
+    shapes.box(MET1, x, y, 400, 400)
+    shapes.box(VIA1, x, y, 150, 150)
+    shapes.box(MET2, x, y, 400, 400)
+    shapes.box(VIA2, x, y, 200, 200)
 
 
 def draw_leaf(subckt):
@@ -536,16 +553,30 @@ def draw_leaf(subckt):
         placed.append(line)
         right_edge = max(right_edge, (k - BLOCK_GAP) * PITCH)
 
-    # nets that leave their row get a met3 spine
+    # Nets that leave their row get a met3 spine. A stored gate is run
+    # between two lines of its shield net, in the channels and among the
+    # spines, so that no switched line couples into it beside the wiring.
     rows_of_net = {}
     for index, line in enumerate(placed):
         for k, block in line:
             for kp, _, net in block.pins:
                 rows_of_net.setdefault(net, set()).add(index)
-    spined = [net for net in subckt.ports]
+    shielded = {node: shield for node, shield in stored_nodes(subckt).items()
+                if node in rows_of_net and shield in rows_of_net}
+    spined = list(subckt.ports)
     spined += sorted(net for net, where in rows_of_net.items()
                      if len(where) > 1 and net not in spined)
-    spine_x = {net: right_edge + SPINE_GAP + i * SPINE for i, net in enumerate(spined)}
+    spined += sorted(node for node in shielded if node not in spined)
+    for node, shield in shielded.items():
+        spined.remove(node)
+        if shield not in spined:
+            spined.append(shield)
+        at = spined.index(shield) + 1
+        spined[at:at] = [node, (shield, node)]
+    spine_x = {key: right_edge + SPINE_GAP + i * SPINE for i, key in enumerate(spined)}
+    spines_of = {}
+    for key in spined:
+        spines_of.setdefault(key[0] if isinstance(key, tuple) else key, []).append(key)
 
     shapes = Shapes()
     y = 0
@@ -562,11 +593,18 @@ def draw_leaf(subckt):
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x), max(high, x))
         for net in spans:
-            if net in spine_x:
-                spans[net] = (spans[net][0], spine_x[net])
-        track, count = pack([(low, high, net) for net, (low, high) in spans.items()])
+            if net in spines_of:
+                spans[net] = (spans[net][0], max(spine_x[key] for key in spines_of[net]))
+        items = []
+        for net, (low, high) in spans.items():
+            if net in shielded:
+                items.append((low, spine_x[(shielded[net], net)], net, 3))
+            else:
+                items.append((low, high, net, 1))
+        track, count = pack(items)
         base = y + height + CHANNEL_MARGIN
-        track_y = {net: base + index * TRACK for net, index in track.items()}
+        track_y = {net: base + (index + (net in shielded)) * TRACK for net, index in track.items()}
+
         for x, yp, net in risers:
             ty = track_y[net]
             shapes.rect(MET2, x - LINE // 2, yp, x + LINE // 2, ty)
@@ -576,32 +614,38 @@ def draw_leaf(subckt):
             shapes.box(VIA1, x, ty, 150, 150)
         for net, (low, high) in spans.items():
             ty = track_y[net]
-            if net in spine_x:
-                shapes.box(MET1, spine_x[net], ty, 400, 400)
             high = max(high, low + 600)
             shapes.rect(MET1, low, ty - LINE // 2, high, ty + LINE // 2)
-            if net in spine_x:
-                xs = spine_x[net]
-                shapes.box(VIA1, xs, track_y[net], 150, 150)
-                shapes.box(MET2, xs, track_y[net], 400, 400)
-                shapes.box(VIA2, xs, track_y[net], 200, 200)
-                stacks.setdefault(net, []).append(track_y[net])
+            for key in spines_of.get(net, []):
+                stack_to_met3(shapes, spine_x[key], ty)
+                stacks.setdefault(key, []).append(ty)
+            if net in shielded:
+                key = (shielded[net], net)
+                xs = spine_x[key]
+                for side in (-TRACK, TRACK):
+                    shapes.rect(MET1, low - 300, ty + side - LINE // 2, xs, ty + side + LINE // 2)
+                    stack_to_met3(shapes, xs, ty + side)
+                    stacks.setdefault(key, []).append(ty + side)
         y = base + max(count - 1, 0) * TRACK + CHANNEL_MARGIN
 
     top = y
-    for net, xs in spine_x.items():
-        ys = stacks.get(net)
+    for key, xs in spine_x.items():
+        net = key[0] if isinstance(key, tuple) else key
+        ys = stacks.get(key)
         if not ys:
             # a port with no device still needs its labelled pin
             print(f"note: {subckt.name} port {net} reaches no device", file=sys.stderr)
             ys = [top - 1200]
             shapes.box(VIA2, xs, ys[0], 200, 200)
             shapes.box(MET2, xs, ys[0], 400, 400)
-        high = top if net in subckt.ports else max(ys) + 200
+        if isinstance(key, tuple):
+            node = key[1]
+            ys = ys + stacks.get(node, [])
+        high = top if key in subckt.ports else max(ys) + 200
         shapes.rect(MET3, xs - SPINE_WIDTH // 2, min(ys) - 200, xs + SPINE_WIDTH // 2, high)
-        if net in subckt.ports:
+        if key in subckt.ports:
             shapes.rect(MET3_PIN, xs - SPINE_WIDTH // 2, top - 800, xs + SPINE_WIDTH // 2, top)
-            shapes.label(MET3_PIN, net, xs, top - 400)
+            shapes.label(MET3_PIN, key, xs, top - 400)
 
     width = right_edge + SPINE_GAP + (len(spined) - 1) * SPINE + SPINE_WIDTH // 2
     ports = {net: spine_x[net] for net in subckt.ports}
@@ -641,7 +685,7 @@ def draw_core(core, leaves, library):
     for net in core.ports:
         if net not in spans:
             raise NetlistError(f"core: port {net} reaches no block")
-    track, count = pack([(low, high, net) for net, (low, high) in spans.items()])
+    track, count = pack([(low, high, net, 1) for net, (low, high) in spans.items()])
     base = max(tops) + 2000
     for xp, yp, net in pins:
         ty = base + track[net] * CORE_TRACK

@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# test_layout.py  --  netlist reader and strips of the layout script
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import copiers  # noqa: E402
+from netlist import Mim, Mos, NetlistError, read  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "layout_block.spice"
+
+
+def write(tmp_path, body):
+    path = tmp_path / "bad.spice"
+    path.write_text(".subckt bad A B\n" + body + "\n.ends bad\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+def test_sizes_terminals_and_sections():
+    block = read(CASE, "block")
+    assert block.ports == ["VDD", "VSS", "IN", "OUT", "CK", "CKB"]
+    names = [d.name for d in block.devices]
+    assert names == ["XM1A", "XM1B", "XP", "XSW", "XSD", "XC"]
+
+    pmos = block.devices[2]
+    assert isinstance(pmos, Mos)
+    assert (pmos.kind, pmos.drain, pmos.gate, pmos.source, pmos.body) == ("p", "OUT", "IN", "VDD", "VDD")
+    assert (pmos.w, pmos.l) == (4200, 500)
+
+    switch = block.devices[3]
+    assert (switch.kind, switch.w, switch.l) == ("n", 840, 150)
+
+    cap = block.devices[5]
+    assert isinstance(cap, Mim)
+    assert (cap.top, cap.bottom, cap.w, cap.l) == ("G", "VSS", 5000, 4000)
+
+    sections = [d.section for d in block.devices]
+    assert sections[0] == sections[1] == sections[2] < sections[3] == sections[5]
+
+
+def test_other_subcircuit_is_left_alone():
+    other = read(CASE, "other")
+    assert [d.name for d in other.devices] == ["XR"]
+
+
+@pytest.mark.parametrize("body, words", [
+    ("XM A B A A sky130_fd_pr__nfet_01v8 w=1 l=1 m=2", "m="),
+    ("XM A B A sky130_fd_pr__nfet_01v8 w=1 l=1", "d g s b"),
+    ("XM A B A A sky130_fd_pr__nfet_01v8 w=0.4213 l=1", "grid"),
+    ("XM A B A A sky130_fd_pr__nfet_01v8 w=x l=1", "not a number"),
+    ("XM A B A A sky130_fd_pr__nfet_01v8 l=1", "w and l"),
+    ("XM A B A A sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2", "nf="),
+    ("XR A B sky130_fd_pr__res_xhigh_po w=1 l=1", "not drawn"),
+    ("R1 A B 1k", "not expected"),
+    ("XC A B sky130_fd_pr__cap_mim_m3_1 w=2", "two plates"),
+])
+def test_garbled_lines_fail(tmp_path, body, words):
+    with pytest.raises(NetlistError, match=words):
+        read(write(tmp_path, body), "bad")
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(NetlistError, match="No such file"):
+        read(tmp_path / "none.spice", "bad")
+    with pytest.raises(NetlistError, match="no .subckt"):
+        read(CASE, "absent")
+    truncated = tmp_path / "cut.spice"
+    truncated.write_text(".subckt cut A\nXM A A A A sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    with pytest.raises(NetlistError, match="no .ends"):
+        read(truncated, "cut")
+
+
+def test_ideal_capacitor_is_refused_by_the_drawing(tmp_path):
+    path = write(tmp_path, "XM A B A A sky130_fd_pr__nfet_01v8 w=1 l=1\nCW A B 10f")
+    block = read(path, "bad")
+    assert [load[1] for load in block.loads] == ["CW"]
+    with pytest.raises(NetlistError, match="ideal capacitors"):
+        copiers.draw_leaf(block)
+
+
+# ----------------------------------------------------------------------------
+# Strips
+# ----------------------------------------------------------------------------
+
+def strips_by_device():
+    block = read(CASE, "block")
+    mos = [d for d in block.devices if isinstance(d, Mos)]
+    return block, copiers.build_strips(mos)
+
+
+def test_memory_pair_is_mirror_symmetric_about_the_stored_node():
+    _, strips = strips_by_device()
+    pair = [s for s in strips if any(f.device == "XSD" for f in s.fingers)]
+    assert len(pair) == 1
+    fingers = pair[0].fingers
+    gates = [f.gate for f in fingers]
+    assert gates == ["CK", "CKB", "CK"]
+    columns = [fingers[0].left] + [f.right for f in fingers]
+    assert columns == ["IN", "G", "G", "IN"]
+    assert pair[0].width == 420
+
+
+def test_drawn_width_of_every_device_equals_its_netlist_width():
+    block, strips = strips_by_device()
+    drawn = {}
+    for strip in strips:
+        for finger in strip.fingers:
+            if finger.device:
+                drawn[finger.device] = drawn.get(finger.device, 0) + strip.width
+    wanted = {d.name: d.w for d in block.devices if isinstance(d, Mos)}
+    assert drawn == wanted
+
+
+def test_copying_array_has_off_dummies_at_both_ends():
+    _, strips = strips_by_device()
+    array = [s for s in strips if any(f.device == "XM1A" for f in s.fingers)][0]
+    ends = (array.fingers[0], array.fingers[-1])
+    for end in ends:
+        assert end.device is None
+        assert end.gate == end.left == end.right == "VSS"
+    inner = array.fingers[1:-1]
+    assert [f.gate for f in inner] == ["G"] * len(inner)
+    assert {f.left for f in inner} | {f.right for f in inner} == {"VSS", "OUT"}
+
+
+def test_leaf_labels_every_port():
+    block = read(CASE, "block")
+    shapes, width, height, ports = copiers.draw_leaf(block)
+    labels = {text for _, text, _, _ in shapes.labels}
+    assert labels == set(block.ports)
+    assert width > 0 and height > 0
