@@ -325,7 +325,7 @@ class Block:
         self.name = name
 
 
-def ring(shapes, kind, net, x0, y0, x1, y1):
+def ring(shapes, kind, x0, y0, x1, y1):
     """Tap ring whose implant runs from the box (x0, y0, x1, y1) outwards."""
     outer = (x0 - 2 * IMPLANT - RING, y0 - 2 * IMPLANT - RING, x1 + 2 * IMPLANT + RING, y1 + 2 * IMPLANT + RING)
     implant = PSDM if kind == "n" else NSDM
@@ -368,7 +368,7 @@ def device_block(kind, body, strips, name):
     inner = (PITCH + RING // 2 + IMPLANT, ring_width, (k_last + 2) * PITCH - RING // 2 - IMPLANT, top + MARGIN)
     implant = NSDM if kind == "n" else PSDM
     shapes.rect(implant, *inner)
-    outer = ring(shapes, kind, body, *inner)
+    outer = ring(shapes, kind, *inner)
 
     ring_y = outer[3] - IMPLANT - RING // 2
     x = PITCH
