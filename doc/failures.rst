@@ -170,3 +170,44 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    The transfer bench fits its ss_hot errors to 41 + 97 P + 196 Q nA: with
    the references on SUM, CP1 does not settle within the 125 ns phase; at
    250 ns the P and Q terms vanish. Open (transfer row).
+
+5 Layout
+========
+
+5.1 Bootstrap lines loaded by the wiring
+   The first drawing grouped devices by type and body alone and spread the
+   bootstrap over five rows. Extraction (``signoff run signoff/copiers.toml
+   --only drc,lvs,pex``, commit ec1e843) gave 52 fF of wiring on GSM and
+   48 fF on GSD against the 50 fF bootstrap capacitors. Fix: each ruled
+   section of the netlist is placed as one group (21 and 23 fF), and the
+   risers and tracks are 0.2 um wide between their via pads (17.4 and
+   20.1 fF, commit 49882f7). Open: by hand this still lowers the
+   bootstrapped gate drive to about 0.7 VDDD. Only a larger bootstrap
+   capacitor in the netlist can restore it.
+
+5.2 Switched lines coupling into the stored gate
+   In the first extracted n-copier, G coupled 5.8 fF to GSD, 4.0 fF to GSM
+   and 2.8 fF to SMP, through tracks and spines beside its own. The zout
+   bench at tt (row temperature 125 C, commit 1d40e3a) read a held current
+   of -0.556 uA at 0 uA and 35.675 uA at 36 uA, against -0.076 and 35.933
+   uA on the schematic. Fix: G runs between two VSSA tracks in every
+   channel and between two VSSA spines (1.6, 1.3 and below 0.2 fF). The
+   same bench then read -0.276 and 35.910 uA (commit 49882f7).
+
+5.3 p-copier charge split moved by the wiring
+   The extracted p-copier holds -36.519 uA at 36 uA, against -36.015 uA on
+   the schematic (zout at tt, commit 49882f7). F carries 48.6 fF of wiring
+   and G 50.0 fF, so XCF (46 fF) no longer evens the two sides of the
+   switch. Open: XCF has to be set again against the extracted capacitance.
+
+5.4 Attempts at zout_drawn
+   The row asks for 30 MOhm on the extracted copiers at 125 C. Each attempt
+   was run with ``signoff sim signoff/melsi.toml zout --corner tt``. The
+   schematic reads 4.005 MOhm at tt. Pending.
+
+   ============  =======  ================  ========================
+   Attempt       Commit   zout_mohm (tt)    Change
+   ============  =======  ================  ========================
+   1             1d40e3a  1.867             first extracted copiers
+   2             49882f7  2.482             stored gate shielded
+   ============  =======  ================  ========================

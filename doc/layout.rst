@@ -1,0 +1,206 @@
+========================
+MELSI copier core layout
+========================
+
+1 Design
+========
+
+The copier core is drawn by ``layout/copiers.py`` with gdstk, from the block
+netlists in ``spice/``. Device sizes and counts are read from each
+``.subckt``, and the script holds the placement and wiring rules, so a
+resized copier is redrawn by ``make layout`` alone. The leaf cells are
+``ncopier``, ``pcopier`` and ``routing``. The level above them, ``core``,
+places two n-copiers, one p-copier and the routing switches and wires them
+together.
+
+.. image:: core_layout.png
+   :width: 100%
+
+The picture shows the core as drawn at commit 49882f7 (from left to right
+CN1, CN2, CP1 and the routing switches). It is made by
+``make doc/core_layout.png``, which runs the script with ``--png`` and
+KLayout's Python module and the PDK's layer properties.
+
+The leaf cells are signed off by ``signoff/copiers.toml`` (DRC in the PDK's
+KLayout deck and Magic's full rules, LVS by Magic and netgen, extraction).
+``signoff/melsi.toml`` lists the same layouts, so every bench that uses the
+copier core simulates the extracted copiers and routing switches. The core
+itself is not listed in any configuration, because a listed parent would
+hide the layouts of its children.
+
+2 Leaf cells
+============
+
+2.1 Devices
+-----------
+
+Every transistor is drawn as vertical poly fingers on one diffusion strip,
+with contacts in every column. The finger width is at most 4 um, or up to
+the gate length (10 um at most) for long devices and MOS capacitors, and
+always divides the drawn width on the 5 nm grid. Identical parallel devices
+(the J units, the sensing units, the regulation tails) share one strip as
+an interdigitated array. The copying transistor M1, found as the array whose
+gate is the stored node, gets an off dummy finger at each end.
+
+The memory switch and its half-size dummy are one strip, mirror-symmetric
+about the dummy. The n-copier's strip reads H, GSM, G, GSD, G, GSM, H (the
+two switch units on the outside, the dummy with both ends on G in the
+middle), and the p-copier's F, SMP, G, SMPB, G, SMP, F. Every gate line
+therefore meets G from both sides alike.
+
+2.2 Wells, rings and substrate
+------------------------------
+
+Devices are grouped by type and body net. Each group is placed in its own
+tap ring, a p+ ring for nfets and an n+ ring in the group's own n-well for
+pfets, so the bootstrap pfets (bodies on CTM and CTD), the J cascode (JS),
+the amplifier pair (AS) and the p-copier cascodes (D1) each have a well of
+their own, apart from the VDDA and VDDD wells. An nfet whose body is not
+VSSA is placed on a substrate cut (layer 81/53) with a ring of its own body
+net. That keeps the two grounds apart in extraction. Physically they still
+share the substrate.
+
+2.3 Wiring
+----------
+
+The ruled sections of the netlist are placed in order, each in one row
+where it fits, so that the bootstrap of the memory switch, the regulation
+loop and the bias lines stay local. Every contact column and gate head
+rises in met2 on its own line of a 0.48 um grid to a met1 track in the
+channel above its row. Tracks are assigned by the left-edge rule. Nets that
+appear in more than one row, and every port, also get a met3 spine to the
+right of the rows. Each port is labelled on its spine at the top edge of
+the cell. The MIM capacitors bring their bottom plate out on met3 and their
+top plate through met4 to a met3 island 1.3 um clear of the bottom plate.
+
+The stored gate (G) runs between two VSSA tracks in every channel and
+between two VSSA spines, so that the switched lines (SMP, SMPB, GSM, GSD)
+reach it only through the symmetric strip.
+
+3 Core
+======
+
+The leaf cells are placed side by side with 6 um between them. Every port
+spine is carried up in met3 to a channel of met4 tracks above the cells,
+where the core's nets are joined. The core's ports are labelled on met4.
+
+4 Results
+=========
+
+The figures below come from ``make layout`` and
+``signoff run signoff/copiers.toml --only drc,lvs,pex`` at commit 49882f7.
+The device counts give the netlist's elements and the devices that Magic
+extracts (one a finger, with the M1 dummies).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Devices (netlist, extracted)
+     - Wiring (fF)
+     - DRC
+     - LVS
+   * - ncopier
+     - 89.08 x 101.73
+     - 9057
+     - 82, 107
+     - 760.2
+     - clean
+     - match
+   * - pcopier
+     - 93.72 x 132.36
+     - 12397
+     - 77, 128
+     - 974.9
+     - clean
+     - match
+   * - routing
+     - 16.60 x 19.66
+     - 323
+     - 4, 8
+     - 32.7
+     - clean
+     - match
+   * - core
+     - 306.44 x 140.27
+     - not checked
+     -
+     -
+     -
+     -
+
+The extracted capacitance of the nets around the memory switch is given in
+the next table. It is read from the extracted netlists of the same run. The
+couplings of G to its switched lines come out nearly equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - n-copier total (fF)
+     - n-copier couplings (fF)
+     - p-copier total (fF)
+     - p-copier couplings (fF)
+   * - G
+     - 46.3
+     - VSSA 39.7, GSD 1.6, GSM 1.3, D 1.4
+     - 50.0
+     - VSSA 42.4, SMPB 1.5, SMP 1.3
+   * - GSM
+     - 17.4
+     - H 5.2, VSSA 5.1
+     -
+     -
+   * - GSD
+     - 20.1
+     - VSSA 7.1, CBM 2.3, CTD 2.3
+     -
+     -
+
+The output impedance bench was run once on the extracted copiers and once
+on the schematic, at tt with the row's 125 C (``signoff sim
+signoff/melsi.toml zout --corner tt``, with ``--schematic`` for the second,
+at commit 49882f7). The table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic
+   * - zout_mohm (smallest)
+     - 2.482
+     - 4.005
+   * - zout_ncopier_mohm
+     - 2.482
+     - 4.005
+   * - zout_pcopier_mohm
+     - 4.058
+     - 23.407
+   * - n-copier held current at 0, 18 and 36 uA (uA)
+     - -0.276, 17.818, 35.910
+     - -0.076, 17.929, 35.933
+   * - p-copier held current at 0, 18 and 36 uA (uA)
+     - 0.049, -18.295, -36.519
+     - -0.032, -18.024, -36.015
+
+Both miss the specification's 30 MOhm, which is open on the schematic as
+well. The extracted p-copier holds 0.5 uA more at 36 uA than its schematic.
+Its node F carries 48.6 fF of wiring against the 46 fF of XCF, which sets
+the split of the switch charge.
+
+5 Limits
+========
+
+The bootstrap capacitors (50 fF) see 17.4 fF (GSM) and 20.1 fF (GSD) of
+wiring. By hand from these figures, the bootstrapped gate drive falls from
+about 0.95 VDDD to about 0.7 VDDD. This was not simulated at ss_cold,
+where the switch has the least overdrive.
+
+The core level is drawn for the picture and for wiring lengths only. No
+DRC, LVS or extraction is run on it, and its wire loads stay as estimates
+in ``spice/core.spice``.
+
+Antenna rules are not run.
