@@ -69,14 +69,16 @@ review-cputime: rtl
 	/usr/bin/time -f "adc_dc at ss_hot: %U s of CPU, %e s of wall time" \
 		signoff sim $(CONFIG) adc_dc --corner ss_hot
 
-# what CI runs
-test: pytest signoff pending
+# what CI runs: every configuration in signoff/, then the open items
+test: pytest
+	status=0; $(MAKE) signoff || status=$$?; $(MAKE) pending; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+signoff: rtl layout
+	status=0; for config in signoff/copiers.toml $(CONFIG); do \
+		signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -83,8 +83,8 @@ XCG12  H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * a few ns after the memory switch has opened and G never sees H move.
 XHT    H    HTG  T    VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ carries J while holding
 XHTP   HTG  SMP  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ slow rise, the delay
-XHTN   HTG  SMP  VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast fall
-XHTC   VSSD HTG  VSSD VSSD sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ delay capacitor
+XHTN   HTG  SMP  VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast fall
+XHTC   VSSD HTG  VSSD VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ delay capacitor
 
 * ----------------------------------------------------------------------------
 * Copying transistor and regulated cascode
@@ -120,11 +120,11 @@ XDUM   G    GSD  G    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * Main bootstrap, referred to H
 XCBM   CBM  CTM  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                 $ 50 fF, against a few fF on GSM
 XBM1   CTM  GSM  VDDD CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges the top plate
-XBM2   CBM  SMPB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the bottom plate
+XBM2   CBM  SMPB VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the bottom plate
 XBM3   GSM  SMPB CTM  CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ top plate to the gate
 XBM4   CBM  GSM  H    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bottom plate to H
-XBM5   GSM  VDDD XBM  VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shields the pull-down
-XBM6   XBM  SMPB VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull-down
+XBM5   GSM  VDDD XBM  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shields the pull-down
+XBM6   XBM  SMPB VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull-down
 
 * Held copy of H for the dummy's bootstrap
 * The dummy's gate must rise to G + VDDD with no charge taken from G, and H
@@ -136,10 +136,10 @@ XCHS   VSSA HS   VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * Dummy bootstrap, referred to HS
 XCBD   CBD  CTD  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                 $ as the main one
 XBD1   CTD  GSD  VDDD CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM1
-XBD2   CBD  SMP  VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM2
+XBD2   CBD  SMP  VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM2
 XBD3   GSD  SMP  CTD  CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM3
 XBD4   CBD  GSD  HS   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM4
-XBD5   GSD  VDDD XBD  VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM5
-XBD6   XBD  SMP  VSSD VSSD sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM6
+XBD5   GSD  VDDD XBD  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM5
+XBD6   XBD  SMP  VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM6
 
 .ends ncopier
