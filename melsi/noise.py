@@ -200,10 +200,10 @@ def made_name(copier):
     return f"{copier}_noise"
 
 
-def copier_variant(cells, copier):
+def copier_variant(cells, copier, extra=()):
     block = netlist.cell(cells, copier)
     expose = ("G", "H", "GSM", "GSD") if copier == "ncopier" else ("G", "H")
-    return block, netlist.variant(block, made_name(copier), expose=expose)
+    return block, netlist.variant(block, made_name(copier), expose=tuple(expose) + tuple(extra))
 
 
 def control(points, source, output, prefix):
@@ -215,7 +215,7 @@ def control(points, source, output, prefix):
     return lines + [".endc", ".end"]
 
 
-def copier_deck(header, cells_path, cells, copier):
+def copier_deck(header, cells_path, cells, copier, residues=RESIDUES_UA):
     block, made = copier_variant(cells, copier)
     p = copier[0]
     into = f"0 {p}_src" if copier == "ncopier" else f"{p}_src 0"
@@ -224,7 +224,7 @@ def copier_deck(header, cells_path, cells, copier):
              f"I{p}_in {into} dc 0 ac 1", f"R{p}_in {p}_src 0 {SOURCE_OHMS}",
              f"C{p}_in {p}_src 0 {COPIER_SOURCE_FARADS[copier]}"]
     lines += copier_lines(p, cells, copier, made, f"{p}_src", gsm=copier == "ncopier")
-    lines += control(RESIDUES_UA, f"i{p}_in", f"{p}_g", copier)
+    lines += control(residues, f"i{p}_in", f"{p}_g", copier)
     return "\n".join(lines) + "\n", classify(block, copier), f"x{p}_dut", f"x{p}_bias"
 
 
