@@ -7,6 +7,9 @@ CONFIG  := signoff/melsi.toml
 REVIEW  := review/review.toml
 CORNER  ?= tt
 BUILD   := build
+LIMITS  := signoff/melsi.limits.toml
+CORNERS ?= all
+CELL    ?= ncopier
 
 RTL     := rtl/melsi_control.sv
 COSIM   := benches/melsi_control_cosim.sv
@@ -14,7 +17,7 @@ VVP     := $(BUILD)/rtl/melsi_control.vvp
 SEQ     := benches/transfer_sequencer.sv
 SEQ_VVP := $(BUILD)/rtl/transfer_sequencer.vvp
 
-.PHONY: all rtl sim test pytest signoff pending bench bench-review clean
+.PHONY: all rtl sim test pytest signoff pending bench bench-review clean tables size
 .PHONY: review-headroom review-switch review-rails review-noise review-cputime
 
 all: rtl
@@ -60,6 +63,35 @@ review-noise:
 review-cputime: rtl
 	/usr/bin/time -f "adc_dc at ss_hot: %U s of CPU, %e s of wall time" \
 		signoff sim $(CONFIG) adc_dc --corner ss_hot
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+# CORNERS=all takes the corners of the locked limits; or a list, CORNERS=tt,ss_hot
+comma := ,
+ifeq ($(CORNERS),all)
+TABLE_CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(" ".join(c["name"] for c in tomllib.load(open("$(LIMITS)", "rb"))["corner"]))')
+else
+TABLE_CORNERS := $(subst $(comma), ,$(CORNERS))
+endif
+TABLE_STAMPS := $(TABLE_CORNERS:%=$(BUILD)/tables/%/done)
+
+# device tables, two corners at a time
+tables:
+	$(MAKE) -j2 $(TABLE_STAMPS)
+
+$(BUILD)/tables/%/done: melsi/tables.py
+	signoff sim $(REVIEW) tables --corner $* --out $(BUILD)/signoff/tables.$*
+	mkdir -p $(dir $@)
+	cp $(BUILD)/signoff/tables.$*/spec/tables/$*/*.csv $(dir $@)
+	touch $@
+
+# sized devices of one copier and its figures at each corner: make size CELL=pcopier
+size: tables
+	mkdir -p $(BUILD)/size
+	$(PYTHON) -m melsi.size $(CELL) --tables $(BUILD)/tables --corners "$(TABLE_CORNERS)" \
+		--spice $(BUILD)/size/$(CELL).spice --report $(BUILD)/size/$(CELL).txt
 
 # what CI runs
 test: pytest signoff pending
