@@ -32,6 +32,11 @@ class SizeError(RuntimeError):
     """A parameter set that gives no whole number of units, or a corner out of the tables."""
 
 
+def mirrored(curves, vds):
+    """Current of a line unit whose drain sits at `vds`, against its diode at LINE_AMPS."""
+    return curves.point(curves.diode(LINE_AMPS), vds)["id_a"]
+
+
 # ----------------------------------------------------------------------------
 # Parameter sets
 # ----------------------------------------------------------------------------
@@ -89,23 +94,47 @@ class TriodeReplica:
         corner = diode_point["gm_s"] / (2 * math.pi * self.replica_farads)
         return [(drain + followers, None), (replica, corner)]
 
+    def describe(self, kit):
+        return f"Vds1 reference {self.line_units} x {LINE_AMPS * 1e6:.2f} uA"
+
 
 @dataclass(frozen=True)
 class GroundedTriode:
-    """Vds1 across a PMOS with its gate on VSSA, filtered by a capacitor."""
+    """Vds1 across a PMOS with its gate on VSSA, filtered by a capacitor.
+
+    The NMOS sink mirrors its line from a diode near 0.6 V into a drain near
+    VDDA - Vds1, so it carries about a tenth more than the line, and Vds1 is
+    solved together with that current.
+    """
     device: Shape
     sink: Shape
     filter_farads: float
     line_units: int
 
+    def solve(self, kit):
+        device = kit.pfet.device(self.device.w, self.device.l)
+        sink = kit.nfet.device(self.sink.w, self.sink.l)
+        current = LINE_AMPS
+        for _ in range(100):
+            vds1 = device.vds_for(current, kit.vdd)
+            update = mirrored(sink, kit.vdd - vds1)
+            if abs(update - current) < 1e-7 * LINE_AMPS:
+                return vds1, update
+            current = (current + update) / 2
+        raise SizeError("the Vds1 reference and its sink current do not settle")
+
     def vds1(self, kit):
-        return kit.pfet.device(self.device.w, self.device.l).vds_for(LINE_AMPS, kit.vdd)
+        return self.solve(kit)[0]
 
     def noise(self, kit, vds1):
+        _, current = self.solve(kit)
         device = kit.pfet.point(self.device.w, self.device.l, kit.vdd, vds1)
-        sink = kit.nfet.device(self.sink.w, self.sink.l).at_current(LINE_AMPS, SATURATED_VDS)
+        sink = kit.nfet.device(self.sink.w, self.sink.l).at_current(current, kit.vdd - vds1)
         density = (device["sid_a2_per_hz"] + sink["sid_a2_per_hz"]) / device["gds_s"] ** 2
         return [(density, device["gds_s"] / (2 * math.pi * self.filter_farads))]
+
+    def describe(self, kit):
+        return f"Vds1 reference {self.solve(kit)[1] * 1e6:.2f} uA"
 
 
 @dataclass(frozen=True)
@@ -118,6 +147,7 @@ class Copier:
     m2: Shape
     j_amps: float
     j_unit: Shape
+    j_vds: float
     j_cascode: Shape
     j_cascodes: int
     switch_width: float
@@ -133,7 +163,8 @@ class Copier:
 
 # The sampling loop of the n-copier charges M1's gate and, through the closed
 # switch, H and its held copy HS (about 160 fF). The p-copier's loop
-# integrates on C_H and the follower drives the gate.
+# integrates on C_H and the follower drives the gate. j_vds is the J units'
+# drain voltage, read from the review-headroom run at ss_hot.
 NCOPIER = Copier(
     cell="ncopier",
     m1_type="nfet",
@@ -143,6 +174,7 @@ NCOPIER = Copier(
     m2=Shape(16, 0.5),
     j_amps=15e-6,
     j_unit=Shape(4, 2),
+    j_vds=0.32,
     j_cascode=Shape(32, 1.5),
     j_cascodes=1,
     switch_width=0.84,
@@ -166,6 +198,7 @@ PCOPIER = Copier(
     m2=Shape(4, 0.35),
     j_amps=10e-6,
     j_unit=Shape(10, 1),
+    j_vds=0.27,
     j_cascode=Shape(4, 1),
     j_cascodes=4,
     switch_width=0.84,
@@ -492,8 +525,9 @@ def figures(copier, kit):
     counts = unit_counts(copier)
     m1 = kit.device_table(copier.m1_type).device(copier.m1.w, copier.m1.l)
     j_type = "pfet" if copier.m1_type == "nfet" else "nfet"
-    j_unit = kit.device_table(j_type).device(copier.j_unit.w, copier.j_unit.l).at_current(LINE_AMPS, SATURATED_VDS)
-    j_amps = counts["j"] * LINE_AMPS
+    j_curves = kit.device_table(j_type).device(copier.j_unit.w, copier.j_unit.l)
+    j_unit = j_curves.point(j_curves.diode(LINE_AMPS), copier.j_vds)
+    j_amps = counts["j"] * j_unit["id_a"]
     vds1 = copier.reference.vds1(kit)
     reference = copier.reference.noise(kit, vds1)
     amp_density = amplifier_density(copier, kit)
@@ -531,7 +565,7 @@ def figures(copier, kit):
     note = f"tail {copier.amplifier.tail_amps * 1e6:.2f} uA"
     if copier.amplifier.fold is not None:
         note += f", folding sources 2 x {copier.amplifier.fold_amps * 1e6:.2f} uA"
-    note += f", Vds1 reference {copier.reference.line_units} x {LINE_AMPS * 1e6:.2f} uA"
+    note += ", " + copier.reference.describe(kit)
     return Figures(kit.corner, kit.vdd, kit.temp, residues, columns[0], vds1, j_amps, *columns[1:], amp_density,
                    note)
 

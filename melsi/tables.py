@@ -496,10 +496,10 @@ class DeviceCurves:
     def diode(self, current):
         """Vgs of the device as a diode (Vds = Vgs) at `current`."""
         vgs = self.vgs_for(current, min(1.0, self.table.vds[-1]))
-        for _ in range(20):
+        for _ in range(50):
             vds = min(max(vgs, self.table.vds[0]), self.table.vds[-1])
             update = self.vgs_for(current, vds)
-            if abs(update - vgs) < 1e-5:
+            if abs(update - vgs) < 1e-7:
                 return update
             vgs = update
         raise TableError(f"{self.table.source}: diode {self.w:g}/{self.l:g} at {current:g} A does not settle")

@@ -159,13 +159,18 @@ def test_vds1_of_the_triode_replica(kit):
 def test_ncopier_figures_from_the_law(kit):
     found = size.figures(size.NCOPIER, kit)
     vds1 = size.NCOPIER.reference.vds1(kit)
-    current = 15e-6 + 2 * size.IR
-    assert found.currents[0] == pytest.approx(15e-6) and found.currents[-1] == pytest.approx(current)
+    unit = size.NCOPIER.j_unit
+    diode = math.log(size.LINE_AMPS / (I0 * unit.w / unit.l)) / (1 / A + 1 / B)
+    j_unit = size.LINE_AMPS * math.exp((size.NCOPIER.j_vds - diode) / B)
+    j_amps = 12 * j_unit
+    current = j_amps + 2 * size.IR
+    assert found.j_amps == pytest.approx(j_amps, rel=1e-5)
+    assert found.currents[0] == pytest.approx(j_amps) and found.currents[-1] == pytest.approx(current)
     assert found.gm1[-1] == pytest.approx(current / A, rel=1e-5)
     assert found.gds1[-1] == pytest.approx(current / B, rel=1e-5)
     cg = 3 * C * 49
     assert found.cg[-1] == pytest.approx(cg, rel=1e-5)
-    assert found.tau[0] == pytest.approx(cg * A / 15e-6, rel=1e-5)
+    assert found.tau[0] == pytest.approx(cg * A / j_amps, rel=1e-5)
     assert np.argmax(found.tau) == 0
 
     gate = A * math.log(current / 3 / (I0 * math.exp(vds1 / B)))
@@ -173,13 +178,27 @@ def test_ncopier_figures_from_the_law(kit):
     loop_tau = (cg + size.NCOPIER.sense_farads) / (current / A)
     assert found.loop_tau[-1] == pytest.approx(loop_tau, rel=1e-5)
     assert found.floor[-1] == pytest.approx(size.sampled(K * current, loop_tau), rel=1e-5)
-    assert found.j_noise[-1] == pytest.approx(size.sampled(12 * K * size.LINE_AMPS, loop_tau), rel=1e-5)
+    assert found.j_noise[-1] == pytest.approx(size.sampled(12 * K * j_unit, loop_tau), rel=1e-5)
     assert found.amplifier_density == pytest.approx(4 * K * A ** 2 / 3.75e-6, rel=1e-5)
 
     swing = 1.8 + gate
     into_gate = 2 * (Q * 0.42 / 2 + COV * 0.42 / 2 * swing)
     assert found.injection[-1] == pytest.approx(-(current / A) * into_gate / cg, rel=1e-5)
     assert found.alpha[-1] == pytest.approx(2 * 1e-15 * 0.42 / (2 * cg), rel=1e-5)
+
+
+def test_grounded_triode_solves_vds1_with_its_sink_current():
+    reference = size.GroundedTriode(device=size.Shape(4, 4), sink=size.Shape(16, 0.15), filter_farads=2e-12,
+                                    line_units=1)
+    vdd = 0.685
+    kit = size.Kit("tt", vdd, 27.0, law_table("nfet"), law_table("pfet"), law_switches())
+    vds1, current = reference.solve(kit)
+    gate = math.log(size.LINE_AMPS / (I0 * 16 / 0.15)) / (1 / A + 1 / B)
+    offset = math.log(size.LINE_AMPS / (I0 * math.exp(vdd / A)))
+    expected = (vdd - gate + B * offset) / 2
+    assert vds1 == pytest.approx(expected, abs=1e-5)
+    assert current == pytest.approx(size.LINE_AMPS * math.exp((vdd - expected - gate) / B), rel=1e-4)
+    assert current > 1.3 * size.LINE_AMPS
 
 
 def test_report_takes_the_longest_tau(kit):
