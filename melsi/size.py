@@ -496,6 +496,7 @@ class Figures:
     gate: np.ndarray
     floor: np.ndarray
     amplifier: np.ndarray
+    reference: np.ndarray
     j_noise: np.ndarray
     alpha: np.ndarray
     injection: np.ndarray
@@ -503,7 +504,7 @@ class Figures:
     currents_note: str
 
     def total(self):
-        return self.floor + self.amplifier + self.j_noise
+        return self.floor + self.amplifier + self.reference + self.j_noise
 
 
 def amplifier_density(copier, kit):
@@ -548,8 +549,8 @@ def figures(copier, kit):
         gate = point["vgs_v"] if copier.m1_type == "nfet" else kit.vdd - point["vgs_v"]
 
         floor = sampled(copier.m1_units * point["sid_a2_per_hz"], loop_tau)
-        amplifier = gds1 ** 2 * (sampled(amp_density, loop_tau)
-                                 + sum(sampled(density, loop_tau, corner) for density, corner in reference))
+        amplifier = gds1 ** 2 * sampled(amp_density, loop_tau)
+        vds1_noise = gds1 ** 2 * sum(sampled(density, loop_tau, corner) for density, corner in reference)
         j_noise = sampled(counts["j"] * j_unit["sid_a2_per_hz"], loop_tau)
 
         charge = switch.point(copier.switch_unit, copier.switch_length, gate)
@@ -559,7 +560,7 @@ def figures(copier, kit):
         injection = -sign * gm1 * into_gate / cg
         alpha = switch_units * charge["c_channel_f"] / (2 * cg)
         rows.append((current, gm1, gds1, cg, tau, loop_tau, point["vgs_v"] - point["vth_v"] - vds1, gate,
-                     floor, amplifier, j_noise, alpha, injection))
+                     floor, amplifier, vds1_noise, j_noise, alpha, injection))
 
     columns = [np.array(column) for column in zip(*rows)]
     note = f"tail {copier.amplifier.tail_amps * 1e6:.2f} uA"
@@ -607,7 +608,8 @@ def report(copier, found):
     ]
     noise = [
         ("M1 floor", f.floor),
-        ("amplifier and Vds1 reference", f.amplifier),
+        ("amplifier pair and loads", f.amplifier),
+        ("Vds1 reference", f.reference),
         ("J units", f.j_noise),
         ("sum", total),
     ]

@@ -180,6 +180,14 @@ def test_ncopier_figures_from_the_law(kit):
     assert found.floor[-1] == pytest.approx(size.sampled(K * current, loop_tau), rel=1e-5)
     assert found.j_noise[-1] == pytest.approx(size.sampled(12 * K * j_unit, loop_tau), rel=1e-5)
     assert found.amplifier_density == pytest.approx(4 * K * A ** 2 / 3.75e-6, rel=1e-5)
+    gds1 = current / B
+    assert found.amplifier[-1] == pytest.approx(gds1 ** 2 * size.sampled(found.amplifier_density, loop_tau),
+                                                rel=1e-5)
+    parts = size.NCOPIER.reference.noise(kit, vds1)
+    assert found.reference[-1] == pytest.approx(
+        gds1 ** 2 * sum(size.sampled(density, loop_tau, corner) for density, corner in parts), rel=1e-5)
+    assert found.total()[-1] == pytest.approx(
+        found.floor[-1] + found.amplifier[-1] + found.reference[-1] + found.j_noise[-1])
 
     swing = 1.8 + gate
     into_gate = 2 * (Q * 0.42 / 2 + COV * 0.42 / 2 * swing)
