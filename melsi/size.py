@@ -164,7 +164,8 @@ class Copier:
 # The sampling loop of the n-copier charges M1's gate and, through the closed
 # switch, H and its held copy HS (about 160 fF). The p-copier's loop
 # integrates on C_H and the follower drives the gate. j_vds is the J units'
-# drain voltage, read from the review-headroom run at ss_hot.
+# drain voltage at ss_hot, read from the operating points of the
+# review-headroom deck.
 NCOPIER = Copier(
     cell="ncopier",
     m1_type="nfet",
