@@ -54,6 +54,19 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    already finished. Fix: the analysis is inside the control section, with
    its times passed in by .csparam.
 
+2.4 Whole-circuit run too long for CI
+   With every bench of CI running at once, all five adc_dc runs passed
+   their 40-minute time-out. Alone at tt the 8 MHz run took 12 CPU-minutes
+   (Sparse solver, 4.7 Newton iterations a point, 20 % of the points
+   rejected). Cause: ngspice lowers trtol to 1 whenever an XSPICE device is
+   present, which halves the time step everywhere, although the bridges and
+   d_cosim hold no analog state. Fix: ``set xtrtol=7``, KLU and a 5 ns step
+   limit, 5.2 CPU-minutes. Against a run at reltol 1e-4, chgtol 1e-16 and a
+   2 ns limit (40 CPU-minutes), the new settings give every code within 3
+   steps of S and the same code error (0.30 against 0.31 LSB at tt), where
+   the old settings gave 0.67 LSB and chgtol 1e-16 with the new settings
+   0.89 LSB. The runs are on the schematic of commit 545f035.
+
 3 Copiers
 =========
 
