@@ -57,7 +57,7 @@ Each note gives the failure as it was met in a run, its cause and the fix.
 2.4 Whole-circuit run too long for CI
    With every bench of CI running at once, all five adc_dc runs passed
    their 40-minute time-out. Alone at tt the 8 MHz run took 12 CPU-minutes
-   (Sparse solver, 4.7 Newton iterations a point, 20 % of the points
+   (Sparse solver, 5 Newton iterations a point, 25 % of the points
    rejected). Cause: ngspice lowers trtol to 1 whenever an XSPICE device is
    present, which halves the time step everywhere, although the bridges and
    d_cosim hold no analog state. Fix: ``set xtrtol=7``, KLU and a 5 ns step
