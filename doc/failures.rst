@@ -35,6 +35,36 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    period 0, from the kick of the mirror drains onto the filtered gate line.
    Fix: the output is switched on in periods 30, 31 and 0 (4 nA).
 
+1.6 Conveyor noise above its share
+   The noise bench put the conveyor's sampled noise at 5.3 to 6.3 nA rms
+   referred to IIN against the 3 nA share of Section 5.2 of the
+   architecture (schematic, commit 1ccbabc of the conveyor). At 10 uA the
+   three mirror output units gave 2.5 nA each above 10 MHz, the mirror
+   input 2.2 nA between 0.1 and 10 MHz through the 2.6 MHz gate filter,
+   and the IOS sink and its diode 1.9 and 2.2 nA with flicker below
+   100 kHz. Attempts, each with ``signoff sim signoff/melsi.toml noise
+   --corner tt`` (extracted copiers as CN2):
+
+   =======  ===============================================  ============
+   Attempt  Change                                           conveyor_na
+   =======  ===============================================  ============
+   0        first cut                                        5.75
+   1        1.8 pF from the output units' drains to VDDA     5.35
+   2        gate filter at 0.65 MHz (120 kOhm, 2 pF), and    failed
+            an RC filter on the IOS gate line                (no DC point
+                                                             at ss)
+   3        attempt 1, the 0.65 MHz gate filter, and the     4.19
+            IOS sink, its diode and the follower sink at
+            l = 4 um against flicker
+   =======  ===============================================  ============
+
+   Attempt 3 is kept. On the schematic it gives 4.54, 4.26, 4.83 and 4.65 nA
+   at tt, ss_hot, ff_cold and ss_cold, against 5.77, 5.28, 6.28 and 5.58
+   before. conveyor_pm stays at 56.0 deg or more at every corner, and
+   adc_dc at tt converts (0.40 LSB). What is left is the channel noise of
+   the output units and their cascodes, set by 11 uA a unit at a Vov that
+   the pfet's threshold at ss_cold allows, so the 3 nA share stays open.
+
 2 Control in the whole-circuit bench
 ====================================
 
