@@ -6,6 +6,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -50,6 +51,7 @@ CHANNEL_MARGIN = 480  # first and last track to the rows around a channel
 SPINE = 800           # met3 spine pitch
 SPINE_WIDTH = 400
 SPINE_GAP = 2000      # last block to the first spine; MIM plates need 1.2 um
+PLANE_GAP = 600       # last block to the shield plane under the spines
 BLOCK_GAP = 4         # grid lines between two blocks (1.7 um of implant gap)
 END_GAP = 600         # free end to end on one track
 CONTACT_TO_GATE = 140 # contact centre to gate edge: 85 + 55 (licon.11)
@@ -73,6 +75,7 @@ class Shapes:
 
     def __init__(self):
         self.rects = []
+        self.polygons = []
         self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -91,6 +94,8 @@ class Shapes:
     def add(self, other, dx, dy):
         for layer, x0, y0, x1, y1 in other.rects:
             self.rects.append((layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        for layer, points in other.polygons:
+            self.polygons.append((layer, [(x + dx, y + dy) for x, y in points]))
         for layer, text, x, y in other.labels:
             self.labels.append((layer, text, x + dx, y + dy))
 
@@ -100,6 +105,8 @@ class Shapes:
         for layer, x0, y0, x1, y1 in self.rects:
             merged.setdefault(layer, []).append(
                 gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000)))
+        for layer, points in self.polygons:
+            merged.setdefault(layer, []).append(gdstk.Polygon([(x / 1000, y / 1000) for x, y in points]))
         for layer, polygons in sorted(merged.items()):
             for polygon in gdstk.boolean(polygons, [], "or", layer=layer[0], datatype=layer[1]):
                 cell.add(polygon)
@@ -156,6 +163,8 @@ class Strip:
         self.fingers = fingers
         self.order = order
         self.section = section
+        self.beside = None
+        self.pair = None
         for a, b in zip(fingers, fingers[1:]):
             if a.right != b.left:
                 raise ValueError("strip columns disagree")
@@ -206,6 +215,14 @@ class Strip:
         return pins, stack_y + 165, gate_y - 165
 
 
+@dataclass
+class Pair:
+    node: str
+    switch_gates: set
+    dummy_gate: str
+    outer: set
+
+
 def fingers_of(device, width):
     count = device.w // width
     fingers = []
@@ -243,7 +260,8 @@ def memory_pair(devices):
     into two equal halves, one on each side, so that every gate line couples
     to the stored node from both sides alike.
     """
-    dummies = [d for d in devices if d.drain == d.source != d.body]
+    dummies = [d for d in devices if d.drain == d.source != d.body
+               and any(d.drain == other.gate for other in devices if other is not d)]
     strips = []
     for dummy in dummies:
         node = dummy.drain
@@ -272,7 +290,9 @@ def memory_pair(devices):
         fingers = left + [centre] + right
         order = min(devices.index(d) for d in switches + [dummy])
         strip = Strip(dummy.kind, dummy.body, width, fingers, order, devices[order].section)
-        strips.append((strip, switches + [dummy], node))
+        strip.pair = Pair(node, {d.gate for d in switches}, dummy.gate,
+                          {d.source if d.drain == node else d.drain for d in switches})
+        strips.append((strip, switches + [dummy], node, dummy.body))
     return strips
 
 
@@ -280,11 +300,11 @@ def build_strips(devices):
     """Strips of one subcircuit: the memory pair, unit arrays, single devices."""
     strips = []
     used = set()
-    stored = set()
-    for strip, members, node in memory_pair(devices):
+    pairs = {}
+    for strip, members, node, _ in memory_pair(devices):
         strips.append(strip)
         used.update(d.name for d in members)
-        stored.add(node)
+        pairs[node] = strip
 
     arrays = {}
     for index, device in enumerate(devices):
@@ -295,20 +315,31 @@ def build_strips(devices):
 
     for units in arrays.values():
         order, first = units[0]
-        width = finger_width(first)
-        per_unit = first.w // width
-        copying = first.gate in stored and first.source == first.body
-        if copying and (per_unit * len(units)) % 2:
-            halved = width // 2
-            if halved >= 420 and halved % 5 == 0:
-                width = halved
+        copying = first.gate in pairs and first.source == first.body
+
+        # The copying transistor keeps the width of its netlist units, since
+        # a narrower finger shifts its threshold and so the stored current.
+        width = finger_width(first, FINGER_LONG if copying else None)
         fingers = chain([fingers_of(device, width) for _, device in units])
 
-        # the copying transistor gets an off dummy at each end of its array
-        if copying and fingers[0].left == fingers[-1].right == first.source:
-            dummy = Finger(None, first.source, first.source, first.source, first.l)
-            fingers = [dummy] + fingers + [dummy]
-        strips.append(Strip(first.kind, first.body, width, fingers, order, first.section))
+        # An off dummy at each end of the copying array. An array that ends
+        # on its drain gets that dummy on a diffusion of its own.
+        dummy = Finger(None, first.source, first.source, first.source, first.l)
+        ends_on_drain = copying and fingers[-1].right != first.source
+        if copying:
+            fingers = [dummy] + fingers + ([] if ends_on_drain else [dummy])
+        strip = Strip(first.kind, first.body, width, fingers, order, first.section)
+        group = [strip]
+        if ends_on_drain:
+            group.append(Strip(first.kind, first.body, width, [dummy], order, first.section))
+
+        # The copying array is drawn in the memory pair's section, just ahead
+        # of the pair, so that the stored gate stays inside one row.
+        for part in group:
+            if copying:
+                part.beside = pairs[first.gate]
+                part.section = part.beside.section
+            strips.append(part)
     return sorted(strips, key=lambda strip: strip.order)
 
 
@@ -349,8 +380,9 @@ def ring(shapes, kind, x0, y0, x1, y1):
     return outer
 
 
-def device_block(kind, body, strips, name):
-    """Strips side by side in one ring of their body net."""
+def device_block(kind, body, strips, name, drops=False):
+    """Strips side by side in one ring of their body net. The body pin sits
+    on the bottom of the ring when the body net leaves downwards."""
     shapes = Shapes()
     pins = []
     ring_width = 2 * IMPLANT + RING
@@ -370,7 +402,7 @@ def device_block(kind, body, strips, name):
     shapes.rect(implant, *inner)
     outer = ring(shapes, kind, *inner)
 
-    ring_y = outer[3] - IMPLANT - RING // 2
+    ring_y = outer[1] + IMPLANT + RING // 2 if drops else outer[3] - IMPLANT - RING // 2
     x = PITCH
     shapes.box(MCON, x, ring_y, 170, 170)
     shapes.box(MET1, x, ring_y, WIRE, WIRE)
@@ -427,19 +459,76 @@ def mim_block(device):
 # Leaf cell: clusters, rows, channels, spines
 # ----------------------------------------------------------------------------
 
+def terminals(device):
+    if isinstance(device, Mim):
+        return {device.top, device.bottom}
+    return {device.drain, device.gate, device.source, device.body}
+
+
+def pair_sides(subckt, pair, section):
+    """Side of each device in the memory pair's section: -1 when it is
+    reached from the switch's gate line in fewer steps than from the
+    dummy's, +1 otherwise. Ports, the stored node and the switch's outer
+    net are not followed."""
+    devices = [d for d in subckt.devices if d.section == section]
+    blocked = set(subckt.ports) | {pair.node} | pair.outer
+
+    def steps(start):
+        found = {}
+        frontier = set(start)
+        seen = set(start)
+        level = 0
+        while frontier:
+            level += 1
+            reached = set()
+            for device in devices:
+                if device.name not in found and terminals(device) & frontier:
+                    found[device.name] = level
+                    reached |= terminals(device) - blocked - seen
+            seen |= reached
+            frontier = reached
+        return found
+
+    switch = steps(pair.switch_gates)
+    dummy = steps({pair.dummy_gate})
+    return {d.name: -1 if switch.get(d.name, math.inf) < dummy.get(d.name, math.inf) else 1
+            for d in devices}
+
+
 def sections(subckt):
     """Each ruled section of the netlist, as clusters of one device type and
-    body, and MIM capacitors, in the order they first appear."""
+    body, and MIM capacitors, in the order they first appear.
+
+    In the memory pair's section the copying array comes first, then what
+    serves the switch, the pair, and what serves the dummy in mirror order,
+    so that both gate lines run alike from the middle of the row."""
     mos = [d for d in subckt.devices if isinstance(d, Mos)]
+    strips = build_strips(mos)
+    sides = {}
+    for strip in strips:
+        if strip.pair is not None:
+            sides.update(pair_sides(subckt, strip.pair, strip.section))
+
     items = []
-    for strip in build_strips(mos):
+    for strip in strips:
         position = subckt.devices.index(mos[strip.order])
-        items.append((strip.section, position, (strip.kind, strip.body), strip))
+        device = next((f.device for f in strip.fingers if f.device), None)
+        if strip.beside is not None:
+            rank = (-2, 0 if device else 1)
+        elif strip.pair is not None:
+            rank = (0, 0)
+        else:
+            side = sides.get(device, 0)
+            rank = (side, -position * side)
+        tag = "copy" if strip.beside is not None else ""
+        items.append((strip.section, rank, position, (strip.kind, strip.body, tag), strip))
     for cap in subckt.devices:
         if isinstance(cap, Mim):
-            items.append((cap.section, subckt.devices.index(cap), ("mim", cap.name), cap))
+            position = subckt.devices.index(cap)
+            side = sides.get(cap.name, 0)
+            items.append((cap.section, (side, -position * side), position, ("mim", cap.name, ""), cap))
     result = {}
-    for section, position, key, item in sorted(items, key=lambda entry: entry[:2]):
+    for section, rank, position, key, item in sorted(items, key=lambda entry: entry[:3]):
         result.setdefault(section, {}).setdefault(key, []).append(item)
     return [list(groups.items()) for _, groups in sorted(result.items())]
 
@@ -450,7 +539,7 @@ def cluster_span(key, items):
     return sum(strip.span() + 2 for strip in items) + 6 + BLOCK_GAP
 
 
-def rows_of(subckt):
+def rows_of(subckt, quiet=frozenset()):
     """Sections in netlist order, a section kept in one row where it fits."""
     groups = sections(subckt)
     area = 0
@@ -464,6 +553,11 @@ def rows_of(subckt):
             else:
                 area += sum(s.span() * PITCH * (s.width + 6000) for s in items)
                 widest = max([widest] + [s.span() + 12 for s in items])
+
+        # the memory pair's section sets the shortest row, so that it is
+        # never split
+        if any(key[0] != "mim" and any(s.pair for s in items) for key, items in section):
+            widest = max(widest, sum(cluster_span(key, items) for key, items in section))
     limit = max(widest, int(ROW_ASPECT * math.sqrt(area) / PITCH))
 
     rows = [[]]
@@ -473,7 +567,7 @@ def rows_of(subckt):
         if used and used + need > limit:
             rows.append([])
             used = 0
-        for (kind, body), items in section:
+        for (kind, body, _), items in section:
             if kind == "mim":
                 block = mim_block(items[0])
                 if used and used + block.span > limit:
@@ -487,14 +581,14 @@ def rows_of(subckt):
                 need = strip.span() + 2 + (6 if not pending else 0)
                 if used + need > limit and (pending or rows[-1]):
                     if pending:
-                        rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
+                        rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}", body in quiet))
                         pending = []
                     rows.append([])
                     used = 0
                     need = strip.span() + 8
                 pending.append(strip)
                 used += need
-            rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}"))
+            rows[-1].append(device_block(kind, body, pending, f"{kind}_{body}", body in quiet))
             used += BLOCK_GAP
     return [row for row in rows if row]
 
@@ -519,10 +613,42 @@ def pack(intervals):
     return result, len(ends)
 
 
-def stored_nodes(subckt):
-    """Storage gates of the memory pairs, each with the net that shields it."""
-    return {d.drain: d.body for d in subckt.devices
-            if isinstance(d, Mos) and d.drain == d.source != d.body}
+class Roles:
+    """Nets of a leaf cell by what they do, found by connection.
+
+    A quiet net holds a voltage that sets a current or a charge while the
+    copier holds: the stored gate, the gate line of a diode, a line
+    decoupled to a rail by a MOS or MIM capacitor, and every inner net of
+    the memory pair's section (the bootstrap plates and the held copy of the
+    sensing node). Quiet nets are shielded.
+    """
+
+    def __init__(self, subckt):
+        mos = [d for d in subckt.devices if isinstance(d, Mos)]
+        self.rails = {port for port in subckt.ports if any(d.body == port for d in mos)}
+        pairs = memory_pair(mos)
+        self.stored = {node: shield for _, _, node, shield in pairs}
+
+        quiet = set(self.stored)
+        for device in mos:
+            if device.drain == device.source and device.drain in self.rails:
+                quiet.add(device.gate)
+            if device.drain == device.gate:
+                quiet.add(device.gate)
+        for cap in subckt.devices:
+            if isinstance(cap, Mim) and {cap.top, cap.bottom} & self.rails:
+                quiet.update((cap.top, cap.bottom))
+        for strip, members, node, _ in pairs:
+            section = [d for d in subckt.devices if d.section == strip.section]
+            inner = set().union(*(terminals(d) for d in section))
+            quiet |= inner - set(subckt.ports) - {node} - strip.pair.outer - {d.gate for d in members}
+        self.quiet = quiet - self.rails
+
+        shields = list(self.stored.values())
+        if not shields:
+            bodies = [d.body for d in mos if d.kind == "n" and d.body in self.rails]
+            shields = sorted(bodies, key=bodies.count, reverse=True)
+        self.shield = shields[0] if shields else None
 
 
 def stack_to_met3(shapes, x, y):
@@ -532,6 +658,51 @@ def stack_to_met3(shapes, x, y):
     shapes.box(VIA2, x, y, 200, 200)
 
 
+class Channel:
+    """Tracks between two rows. Pins of the row below rise into it, quiet
+    pins of the row above drop into it.
+
+    Rising nets are packed at the bottom. The quiet nets sit above them,
+    each level between two shield tracks, with the stored gates on the
+    lowest level, so that no riser of another net crosses a stored gate.
+    """
+
+    def __init__(self, pins, roles, spine_x):
+        self.pins = pins
+        spans = {}
+        for x, _, _, net in pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net in spans:
+            if net in spine_x:
+                spans[net] = (spans[net][0], max(spans[net][1], spine_x[net]))
+        for net, (low, high) in spans.items():
+            spans[net] = (low, max(high, low + 600))
+        self.spans = spans
+
+        def items(keep):
+            return [(low, high, net, 1) for net, (low, high) in spans.items() if keep(net)]
+
+        self.index, count = pack(items(lambda net: net not in roles.quiet))
+        levels = {}
+        level_count = 0
+        for group in (roles.stored, roles.quiet - set(roles.stored)):
+            group_levels, group_count = pack(items(lambda net: net in group))
+            levels.update({net: level_count + level for net, level in group_levels.items()})
+            level_count += group_count
+        for net, level in levels.items():
+            self.index[net] = count + 2 * level + 1
+        self.shields = [count + 2 * level for level in range(level_count + 1)] if level_count else []
+        self.count = count + (2 * level_count + 1 if level_count else 0)
+        if level_count:
+            lows = [spans[net][0] for net in levels]
+            highs = [spans[net][1] for net in levels]
+            self.shield_span = (min(lows) - 300, max(highs) + 300)
+
+    def height(self):
+        return 2 * CHANNEL_MARGIN + (self.count - 1) * TRACK if self.count else 0
+
+
 def draw_leaf(subckt):
     if subckt.loads:
         names = ", ".join(load[1] for load in subckt.loads)
@@ -539,7 +710,8 @@ def draw_leaf(subckt):
     if subckt.instances:
         raise NetlistError(f"{subckt.name}: a leaf cell holds devices only")
 
-    rows = rows_of(subckt)
+    roles = Roles(subckt)
+    rows = rows_of(subckt, roles.quiet)
 
     # blocks along each row, on the grid
     placed = []
@@ -553,101 +725,126 @@ def draw_leaf(subckt):
         placed.append(line)
         right_edge = max(right_edge, (k - BLOCK_GAP) * PITCH)
 
-    # Nets that leave their row get a met3 spine. A stored gate is run
-    # between two lines of its shield net, in the channels and among the
-    # spines, so that no switched line couples into it beside the wiring.
-    rows_of_net = {}
-    for index, line in enumerate(placed):
+    # channel r lies under row r; quiet pins drop into it, the rest rise
+    # into the channel above their own row
+    pins = [[] for _ in range(len(placed) + 1)]
+    for r, line in enumerate(placed):
         for k, block in line:
-            for kp, _, net in block.pins:
-                rows_of_net.setdefault(net, set()).add(index)
-    shielded = {node: shield for node, shield in stored_nodes(subckt).items()
-                if node in rows_of_net and shield in rows_of_net}
-    spined = list(subckt.ports)
-    spined += sorted(net for net, where in rows_of_net.items()
-                     if len(where) > 1 and net not in spined)
-    spined += sorted(node for node in shielded if node not in spined)
-    for node, shield in shielded.items():
-        spined.remove(node)
-        if shield not in spined:
-            spined.append(shield)
-        at = spined.index(shield) + 1
-        spined[at:at] = [node, (shield, node)]
-    spine_x = {key: right_edge + SPINE_GAP + i * SPINE for i, key in enumerate(spined)}
-    spines_of = {}
-    for key in spined:
-        spines_of.setdefault(key[0] if isinstance(key, tuple) else key, []).append(key)
+            for kp, yp, net in block.pins:
+                channel = r if net in roles.quiet else r + 1
+                pins[channel].append(((k + kp) * PITCH, r, yp, net))
+    channels_of = {}
+    for index, channel_pins in enumerate(pins):
+        for _, _, _, net in channel_pins:
+            channels_of.setdefault(net, set()).add(index)
+
+    # Spines: quiet nets first, each between two shield spines, then the
+    # rest. Every spine stands over a met2 shield plane, so that no track
+    # couples into a spine that it passes under.
+    multi = sorted(net for net, where in channels_of.items() if len(where) > 1)
+    ports = list(subckt.ports)
+    quiet_spines = [net for group in (roles.stored, roles.quiet)
+                    for net in ports + multi if net in group]
+    quiet_spines = list(dict.fromkeys(quiet_spines))
+    other_spines = [net for net in dict.fromkeys(ports + multi) if net not in roles.quiet]
+    keys = []
+    if roles.quiet:
+        if roles.shield is None:
+            raise NetlistError(f"{subckt.name}: quiet nets but no rail to shield them")
+        keys.append(roles.shield)
+        for net in quiet_spines:
+            keys += [net, ("shield", len(keys))]
+    keys += [net for net in other_spines if net not in keys]
+    field_x = right_edge + SPINE_GAP
+    spine_x = {key: field_x + i * SPINE for i, key in enumerate(keys)}
+    net_spine = {key: x for key, x in spine_x.items() if isinstance(key, str)}
+
+    channels = [Channel(channel_pins, roles, net_spine) for channel_pins in pins]
+
+    # rows and channels upwards from the bottom
+    channel_y = []
+    row_y = []
+    y = 0
+    for index, channel in enumerate(channels):
+        channel_y.append(y)
+        y += channel.height()
+        if index < len(placed):
+            row_y.append(y)
+            y += max(block.height for _, block in placed[index])
+    top = y
 
     shapes = Shapes()
-    y = 0
     stacks = {}
-    for line in placed:
-        height = max(block.height for _, block in line)
-        spans = {}
-        risers = []
+    for r, line in enumerate(placed):
         for k, block in line:
-            shapes.add(block.shapes, k * PITCH, y)
-            for kp, yp, net in block.pins:
-                x = (k + kp) * PITCH
-                risers.append((x, y + yp, net))
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
-        for net in spans:
-            if net in spines_of:
-                spans[net] = (spans[net][0], max(spine_x[key] for key in spines_of[net]))
-        items = []
-        for net, (low, high) in spans.items():
-            if net in shielded:
-                items.append((low, spine_x[(shielded[net], net)], net, 3))
-            else:
-                items.append((low, high, net, 1))
-        track, count = pack(items)
-        base = y + height + CHANNEL_MARGIN
-        track_y = {net: base + (index + (net in shielded)) * TRACK for net, index in track.items()}
+            shapes.add(block.shapes, k * PITCH, row_y[r])
 
-        for x, yp, net in risers:
+    field_end = field_x + (len(keys) - 1) * SPINE + SPINE_WIDTH // 2 + 400
+    holes = []
+    for index, channel in enumerate(channels):
+        base = channel_y[index] + CHANNEL_MARGIN
+        track_y = {net: base + i * TRACK for net, i in channel.index.items()}
+
+        for x, r, yp, net in channel.pins:
+            y0 = row_y[r] + yp
             ty = track_y[net]
-            shapes.rect(MET2, x - LINE // 2, yp, x + LINE // 2, ty)
-            shapes.box(MET2, x, yp, 260, WIRE)
+            shapes.rect(MET2, x - LINE // 2, y0, x + LINE // 2, ty)
+            shapes.box(MET2, x, y0, 260, WIRE)
             shapes.box(MET2, x, ty, 260, WIRE)
             shapes.box(MET1, x, ty, WIRE, 260)
             shapes.box(VIA1, x, ty, 150, 150)
-        for net, (low, high) in spans.items():
+        for net, (low, high) in channel.spans.items():
             ty = track_y[net]
-            high = max(high, low + 600)
             shapes.rect(MET1, low, ty - LINE // 2, high, ty + LINE // 2)
-            for key in spines_of.get(net, []):
-                stack_to_met3(shapes, spine_x[key], ty)
-                stacks.setdefault(key, []).append(ty)
-            if net in shielded:
-                key = (shielded[net], net)
-                xs = spine_x[key]
-                for side in (-TRACK, TRACK):
-                    shapes.rect(MET1, low - 300, ty + side - LINE // 2, xs, ty + side + LINE // 2)
-                    stack_to_met3(shapes, xs, ty + side)
-                    stacks.setdefault(key, []).append(ty + side)
-        y = base + max(count - 1, 0) * TRACK + CHANNEL_MARGIN
+            if net in net_spine:
+                stack_to_met3(shapes, net_spine[net], ty)
+                stacks.setdefault(net, []).append(ty)
+                if net in roles.quiet:
+                    holes.append((net_spine[net], ty))
 
-    top = y
+        # shield tracks end on the plane, short of the first spine's openings
+        if channel.shields:
+            low, high = channel.shield_span
+            tie = right_edge + PLANE_GAP + 400
+            for i in channel.shields:
+                ty = base + i * TRACK
+                shapes.rect(MET1, low, ty - LINE // 2, max(high, tie), ty + LINE // 2)
+                shapes.box(MET1, tie, ty, WIRE, WIRE)
+                shapes.box(VIA1, tie, ty, 150, 150)
+
     for key, xs in spine_x.items():
-        net = key[0] if isinstance(key, tuple) else key
-        ys = stacks.get(key)
+        if isinstance(key, tuple):
+            # shield spine, tied to the plane along its length
+            shapes.rect(MET3, xs - SPINE_WIDTH // 2, 0, xs + SPINE_WIDTH // 2, top)
+            for yv in range(1000, top - 500, 5000):
+                shapes.box(VIA2, xs, yv, 200, 200)
+            continue
+        net = key
+        ys = stacks.get(net)
         if not ys:
             # a port with no device still needs its labelled pin
             print(f"note: {subckt.name} port {net} reaches no device", file=sys.stderr)
             ys = [top - 1200]
             shapes.box(VIA2, xs, ys[0], 200, 200)
             shapes.box(MET2, xs, ys[0], 400, 400)
-        if isinstance(key, tuple):
-            node = key[1]
-            ys = ys + stacks.get(node, [])
-        high = top if key in subckt.ports else max(ys) + 200
+        high = top if net in subckt.ports else max(ys) + 200
         shapes.rect(MET3, xs - SPINE_WIDTH // 2, min(ys) - 200, xs + SPINE_WIDTH // 2, high)
-        if key in subckt.ports:
+        if net in subckt.ports:
             shapes.rect(MET3_PIN, xs - SPINE_WIDTH // 2, top - 800, xs + SPINE_WIDTH // 2, top)
-            shapes.label(MET3_PIN, key, xs, top - 400)
+            shapes.label(MET3_PIN, net, xs, top - 400)
 
-    width = right_edge + SPINE_GAP + (len(spined) - 1) * SPINE + SPINE_WIDTH // 2
+    # Shield plane under the quiet spines, open around their own stacks.
+    # Every other track passes under it on its way to its spine.
+    if any(channel.shields for channel in channels):
+        shield_keys = [key for key in keys if isinstance(key, tuple)] or [roles.shield]
+        plane_end = spine_x[shield_keys[-1]] + 300
+        plane = [gdstk.rectangle((right_edge + PLANE_GAP, 0), (plane_end, top))]
+        clear = 200 + 280
+        openings = [gdstk.rectangle((x - clear, y - clear), (x + clear, y + clear)) for x, y in holes]
+        for polygon in gdstk.boolean(plane, openings, "not"):
+            shapes.polygons.append((MET2, [(int(round(x)), int(round(y))) for x, y in polygon.points]))
+
+    width = field_end
     ports = {net: spine_x[net] for net in subckt.ports}
     return shapes, width, top, ports
 
