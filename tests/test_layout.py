@@ -138,3 +138,92 @@ def test_leaf_labels_every_port():
     labels = {text for _, text, _, _ in shapes.labels}
     assert labels == set(block.ports)
     assert width > 0 and height > 0
+
+
+# ----------------------------------------------------------------------------
+# Net roles and placement
+# ----------------------------------------------------------------------------
+
+ROLES = ROOT / "tests" / "cases" / "layout_roles.spice"
+
+
+def roles_block():
+    block = read(ROLES, "roles")
+    return block, copiers.Roles(block)
+
+
+def test_quiet_nets_are_found_by_connection():
+    _, roles = roles_block()
+    assert roles.rails == {"VDD", "VSS"}
+    assert roles.stored == {"G": "VSS"}
+    assert roles.shield == "VSS"
+    # bias diode on a port, a decoupled mirror line, the stored gate and the
+    # plates of the bootstrap capacitor
+    assert roles.quiet == {"IB", "PB", "G", "CB", "CT"}
+
+
+def test_amplifier_nodes_and_switch_lines_are_not_quiet():
+    _, roles = roles_block()
+    for net in ("Z", "TL", "OUT", "GS", "GD", "CK", "CKB", "VDDD"):
+        assert net not in roles.quiet
+
+
+def test_bootstrap_devices_sit_on_the_side_of_their_gate_line():
+    block, _ = roles_block()
+    mos = [d for d in block.devices if isinstance(d, Mos)]
+    strip = next(s for s in copiers.build_strips(mos) if s.pair)
+    sides = copiers.pair_sides(block, strip.pair, strip.section)
+    assert [sides[name] for name in ("XCB", "XS1", "XS2", "XS3")] == [-1, -1, -1, -1]
+    assert sides["XD1"] == 1
+
+
+def test_memory_row_runs_copying_array_switch_side_pair_dummy_side():
+    block, _ = roles_block()
+    section = copiers.sections(block)[-1]
+    keys = [key for key, _ in section]
+    assert keys[0] == ("n", "VSS", "copy")
+    assert keys.index(("mim", "XCB", "")) < keys.index(("n", "VSS", ""))
+    assert keys.index(("p", "CT", "")) < keys.index(("n", "VSS", ""))
+    assert keys.index(("n", "VSS", "")) < keys.index(("p", "VDD", ""))
+    strips = dict(section)[("n", "VSS", "")]
+    names = [[f.device for f in s.fingers] for s in strips]
+    assert names.index(["XS3"]) < names.index(["XSWA", "XSD", "XSWB"])
+
+
+def test_odd_copying_array_keeps_unit_width_and_both_dummies():
+    block, _ = roles_block()
+    mos = [d for d in block.devices if isinstance(d, Mos)]
+    copy = [s for s in copiers.build_strips(mos) if s.beside is not None]
+    assert len(copy) == 2
+    array, spare = copy
+    assert array.width == spare.width == 2000
+    assert [f.device for f in array.fingers] == [None, "XM1A", "XM1B", "XM1C"]
+    assert array.fingers[0].left == array.fingers[0].right == "VSS"
+    assert array.fingers[-1].right == "OUT"
+    assert [(f.gate, f.left, f.right) for f in spare.fingers] == [("VSS", "VSS", "VSS")]
+
+
+class FakeRoles:
+    stored = {"G": "VSS"}
+    quiet = {"G", "Q"}
+
+
+def test_channel_puts_stored_gate_lowest_among_shields_above_rising_nets():
+    pins = [(0, 0, 0, "A"), (4000, 0, 0, "A"), (1000, 0, 0, "B"), (3000, 0, 0, "B"),
+            (500, 1, 0, "G"), (3500, 1, 0, "G"), (800, 1, 0, "Q"), (2500, 1, 0, "Q")]
+    channel = copiers.Channel(pins, FakeRoles(), {})
+    rising = [channel.index[net] for net in ("A", "B")]
+    assert max(rising) < min(channel.shields)
+    assert channel.index["G"] - 1 in channel.shields and channel.index["G"] + 1 in channel.shields
+    assert channel.index["Q"] - 1 in channel.shields and channel.index["Q"] + 1 in channel.shields
+    assert channel.index["G"] < channel.index["Q"]
+    assert channel.count == max(channel.shields) + 1
+
+
+def test_quiet_block_gets_a_shield_plane_and_a_bare_block_none():
+    block, _ = roles_block()
+    shapes, _, _, _ = copiers.draw_leaf(block)
+    assert any(layer == copiers.MET2 for layer, _ in shapes.polygons)
+    routing = read(ROOT / "spice" / "routing.spice", "routing")
+    shapes, _, _, _ = copiers.draw_leaf(routing)
+    assert shapes.polygons == []
