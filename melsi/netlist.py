@@ -141,6 +141,9 @@ def cell(cells, name):
 # Finding devices
 # ----------------------------------------------------------------------------
 
+SWAPPED = {"drain": "source", "source": "drain"}
+
+
 def transistors(subckt, kind, **pins):
     """Transistors of `kind` (nfet, pfet) whose named pins are on the given nets."""
     model = MOSFETS[kind]
@@ -152,6 +155,11 @@ def transistors(subckt, kind, **pins):
             raise NetlistError(f"{subckt.name}: {element.name} has {len(element.nodes)} nodes, 4 expected")
         device = Transistor(element, kind)
         if all(getattr(device, pin).upper() == net.upper() for pin, net in pins.items()):
+            found.append(device)
+        elif ("drain" in pins or "source" in pins) and all(
+                getattr(device, SWAPPED.get(pin, pin)).upper() == net.upper() for pin, net in pins.items()):
+            # drain and source are one and the same terminal pair of a MOS;
+            # an extracted netlist names them in whichever order it finds
             found.append(device)
     return found
 
