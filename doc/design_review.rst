@@ -163,10 +163,11 @@ against the design as built.
      - blocks the sndr row
      - Held. Neither copier uses that point: the n-copier's Vds1 is 0.12
        to 0.21 V across corners, and the p-copier's M1 is sized for its own
-       headroom. The SNDR that follows is open until the model is built;
-       the slow input copier stays the next knob.
-     - ``make review-noise``, ``make review-headroom``; the model is not
-       built yet
+       headroom, which still runs out at ss_hot and ss_cold (R13). The noise
+       bench puts one copy at 125 to 194 nA over the corners against 11 nA,
+       so the SNDR case stays open and is listed (noise_ncopier,
+       noise_pcopier); the slow input copier stays the next knob.
+     - noise (every corner), ``make size``; the model is not built yet
    * - C2
      - Memory switches both opened and closed at CLK, so CP1 could start
        resampling while CN2 was still sampling it.
@@ -178,9 +179,15 @@ against the design as built.
    * - C3
      - No planned run checks the layout or simulates the extracted core.
      - blocks every row held on the extracted core
-     - Not built yet. The drawn core, its configuration of kind analog
-       and the extracted core in adc_dc are open items.
-     - none yet
+     - Fixed. The copier core is drawn (``make layout``) and signed off in
+       a configuration of kind analog with DRC, LVS, extraction and zout on
+       the extracted copiers. The converter's configuration lists the same
+       layouts, so adc_dc, transfer, zout, loops and noise simulate the
+       extracted copiers and routing switches. The first such run showed
+       what the case predicted: the drawn p-copier's regulation loop lost
+       most of its phase margin to wiring capacitance (failure note 5.5).
+     - signoff/copiers.toml; every bench of signoff/melsi.toml that holds
+       the core
    * - C4
      - After a supply ramp the adjust copiers' gates come up with VDDA,
        and the refresh loop pulls them down at 1.25 uA into about 1 pF:
@@ -191,3 +198,64 @@ against the design as built.
        in every PH1 and Ir2 in every PH2; both are within 0.01 uA of their
        final value from the second conversion on.
      - adc_dc at tt
+
+3 Findings of the third review
+==============================
+
+The third review read the rewritten noise budget and simulation-time
+sections of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 34 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R16
+     - The budget counted only J, the amplifier and the Vds1 reference as
+       noise common to sampling and holding. M1's own channel noise is
+       stored by the loop as well and leaves about 16 nA a copy with a
+       silent amplifier, against 11 nA.
+     - blocks the sndr row
+     - The noise bench counts M1 with the common noise, weighted by
+       4 sin^2(pi f dt), and prints it as a part of its own. ``make size``
+       prints the floor at every corner. The budget stays open: the
+       regulation amplifier and its Vds1 reference dominate (the noise
+       and power document).
+     - noise (every corner); ``make size``
+   * - R17
+     - The whole-circuit run took 25 to over 40 CPU minutes a corner, and
+       CI failed on its time-outs on a machine of the same kind.
+     - blocks CI
+     - The whole-circuit run keeps a 5 ns step limit and uses KLU with a
+       relaxed truncation-error factor, checked against a run at tight
+       tolerances (failure note 2.4); about 5 CPU minutes at tt. Time-outs
+       are twice each bench's time under full CI load.
+     - adc_dc; the timed clean-clone run in the README
+   * - R18
+     - The sizing tools were planned after the copier redesign they drive.
+     - wastes the redesign
+     - ``make tables`` and ``make size`` came first and print Cg/gm, the
+       linear-region margin, the sampled noise with its floor and alpha at
+       every corner. A test checks the hand-written blocks against the
+       fragment that ``make size`` writes.
+     - ``make size CELL=ncopier`` and ``CELL=pcopier``; tests/test_size.py
+   * - R19
+     - The agreement row compared noiseless transistor codes with a model
+       run with seeded noise.
+     - blocks the agreement row
+     - Not built yet. The rule (the model runs with its noise off for
+       agreement, and says so) stands in the pending list with the model.
+     - agreement, not built yet
+   * - R20
+     - The planted fault that must move a model figure was aimed at a row
+       that fails on the clean design, and its example injects a constant
+       charge that the RSD algorithm ignores.
+     - the fault could not be shown caught
+     - Not built yet. The fault must move a signal-dependent figure and be
+       aimed at a row that passes on the clean design; the rule stands in
+       the pending list with the model.
+     - the model's planted fault, not built yet
