@@ -617,8 +617,9 @@ class Roles:
     """Nets of a leaf cell by what they do, found by connection.
 
     A quiet net holds a voltage that sets a current or a charge while the
-    copier holds: the stored gate, the gate line of a diode, a line
-    decoupled to a rail by a MOS or MIM capacitor, and every inner net of
+    copier holds: the stored gate, a bias line (a diode on a port or fed
+    from bias lines alone), a line decoupled to a rail by a MOS or MIM
+    capacitor, and every inner net of
     the memory pair's section (the bootstrap plates and the held copy of the
     sensing node). Quiet nets are shielded.
     """
@@ -626,14 +627,13 @@ class Roles:
     def __init__(self, subckt):
         mos = [d for d in subckt.devices if isinstance(d, Mos)]
         self.rails = {port for port in subckt.ports if any(d.body == port for d in mos)}
+        self.ports = set(subckt.ports)
         pairs = memory_pair(mos)
         self.stored = {node: shield for _, _, node, shield in pairs}
 
         quiet = set(self.stored)
         for device in mos:
             if device.drain == device.source and device.drain in self.rails:
-                quiet.add(device.gate)
-            if device.drain == device.gate:
                 quiet.add(device.gate)
         for cap in subckt.devices:
             if isinstance(cap, Mim) and {cap.top, cap.bottom} & self.rails:
@@ -642,6 +642,7 @@ class Roles:
             section = [d for d in subckt.devices if d.section == strip.section]
             inner = set().union(*(terminals(d) for d in section))
             quiet |= inner - set(subckt.ports) - {node} - strip.pair.outer - {d.gate for d in members}
+        quiet |= self.bias_lines(mos, quiet)
         self.quiet = quiet - self.rails
 
         shields = list(self.stored.values())
@@ -649,6 +650,30 @@ class Roles:
             bodies = [d.body for d in mos if d.kind == "n" and d.body in self.rails]
             shields = sorted(bodies, key=bodies.count, reverse=True)
         self.shield = shields[0] if shields else None
+
+    def bias_lines(self, mos, quiet):
+        """Diode nets that carry a bias line, found by what feeds them.
+
+        A diode on a port is a bias input. Any other diode is a bias line
+        when every device that feeds its current has its gate and its other
+        channel end on a rail or on a bias line; a diode fed from a signal
+        node (the mirror load of an amplifier, a diode behind a switch) is
+        part of a fast loop, and a shield would add a pole to it.
+        """
+        fixed = set(self.rails) | quiet
+        diodes = {d.gate for d in mos if d.drain == d.gate}
+        lines = {net for net in diodes if net in self.ports}
+        grew = True
+        while grew:
+            grew = False
+            for net in sorted(diodes - lines):
+                known = fixed | lines
+                feeders = [d for d in mos if net in (d.drain, d.source) and not d.drain == d.gate == net]
+                ends = [d.source if d.drain == net else d.drain for d in feeders]
+                if all(d.gate in known and end in known for d, end in zip(feeders, ends)):
+                    lines.add(net)
+                    grew = True
+        return lines
 
 
 def stack_to_met3(shapes, x, y):

@@ -168,6 +168,30 @@ def test_amplifier_nodes_and_switch_lines_are_not_quiet():
         assert net not in roles.quiet
 
 
+MIRRORS = """\
+.subckt mirrors VDD VSS IB IN
+XB    IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
+XP    VP   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
+XPD   VP   VP   VQ   VDD  sky130_fd_pr__pfet_01v8 w=1 l=1
+XSD   VQ   VQ   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1
+XA1   N1   IN   TL   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XA3   TL   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
+XC    NL   VP   N1   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5
+XL    NL   NL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends mirrors
+"""
+
+
+def test_diode_fed_from_a_bias_line_is_quiet_and_an_amplifier_load_is_not(tmp_path):
+    path = tmp_path / "mirrors.spice"
+    path.write_text(MIRRORS)
+    roles = copiers.Roles(read(path, "mirrors"))
+    # IB on the port, VP fed from IB, VQ under the stacked diode on VP; the mirror
+    # load NL is fed by a cascode from the amplifier node N1
+    assert {"IB", "VP", "VQ"} <= roles.quiet
+    assert not {"NL", "N1", "TL", "IN"} & roles.quiet
+
+
 def test_bootstrap_devices_sit_on_the_side_of_their_gate_line():
     block, _ = roles_block()
     mos = [d for d in block.devices if isinstance(d, Mos)]
