@@ -52,6 +52,7 @@ SPINE = 800           # met3 spine pitch
 SPINE_WIDTH = 400
 SPINE_GAP = 2000      # last block to the first spine; MIM plates need 1.2 um
 PLANE_GAP = 600       # last block to the shield plane under the spines
+LEFT_GAP = 1000       # first block to the first spine of the left field
 BLOCK_GAP = 4         # grid lines between two blocks (1.7 um of implant gap)
 END_GAP = 600         # free end to end on one track
 CONTACT_TO_GATE = 140 # contact centre to gate edge: 85 + 55 (licon.11)
@@ -465,6 +466,10 @@ def terminals(device):
     return {device.drain, device.gate, device.source, device.body}
 
 
+def is_capacitor(device):
+    return device.drain == device.source == device.body
+
+
 def pair_sides(subckt, pair, section):
     """Side of each device in the memory pair's section: -1 when it is
     reached from the switch's gate line in fewer steps than from the
@@ -501,8 +506,12 @@ def sections(subckt):
 
     In the memory pair's section the copying array comes first, then what
     serves the switch, the pair, and what serves the dummy in mirror order,
-    so that both gate lines run alike from the middle of the row."""
+    so that both gate lines run alike from the middle of the row.
+
+    Elsewhere a MOS capacitor goes after the rest of its section, so that a
+    large decoupling gate never splits an amplifier over two rows."""
     mos = [d for d in subckt.devices if isinstance(d, Mos)]
+    by_name = {d.name: d for d in mos}
     strips = build_strips(mos)
     sides = {}
     for strip in strips:
@@ -517,10 +526,14 @@ def sections(subckt):
             rank = (-2, 0 if device else 1)
         elif strip.pair is not None:
             rank = (0, 0)
+        elif device not in sides and is_capacitor(by_name[device]):
+            rank = (2, 0)
         else:
             side = sides.get(device, 0)
             rank = (side, -position * side)
         tag = "copy" if strip.beside is not None else ""
+        if rank[0] == 2:
+            tag = "capacitor"
         items.append((strip.section, rank, position, (strip.kind, strip.body, tag), strip))
     for cap in subckt.devices:
         if isinstance(cap, Mim):
@@ -700,7 +713,7 @@ class Channel:
             spans[net] = (min(low, x), max(high, x))
         for net in spans:
             if net in spine_x:
-                spans[net] = (spans[net][0], max(spans[net][1], spine_x[net]))
+                spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
         for net, (low, high) in spans.items():
             spans[net] = (low, max(high, low + 600))
         self.spans = spans
@@ -763,9 +776,11 @@ def draw_leaf(subckt):
         for _, _, _, net in channel_pins:
             channels_of.setdefault(net, set()).add(index)
 
-    # Spines: quiet nets first, each between two shield spines, then the
-    # rest. Every spine stands over a met2 shield plane, so that no track
-    # couples into a spine that it passes under.
+    # Quiet spines stand to the right of the rows, each between two shield
+    # spines and over a met2 shield plane, so that no track couples into a
+    # spine that it passes under. The other spines stand to the left, so
+    # that a signal track never runs under the plane or beside a quiet
+    # track on its way to its spine.
     multi = sorted(net for net, where in channels_of.items() if len(where) > 1)
     ports = list(subckt.ports)
     quiet_spines = [net for group in (roles.stored, roles.quiet)
@@ -779,9 +794,10 @@ def draw_leaf(subckt):
         keys.append(roles.shield)
         for net in quiet_spines:
             keys += [net, ("shield", len(keys))]
-    keys += [net for net in other_spines if net not in keys]
+    left_keys = [net for net in other_spines if net not in keys]
     field_x = right_edge + SPINE_GAP
     spine_x = {key: field_x + i * SPINE for i, key in enumerate(keys)}
+    spine_x.update({key: -LEFT_GAP - i * SPINE for i, key in enumerate(left_keys)})
     net_spine = {key: x for key, x in spine_x.items() if isinstance(key, str)}
 
     channels = [Channel(channel_pins, roles, net_spine) for channel_pins in pins]
@@ -869,9 +885,13 @@ def draw_leaf(subckt):
         for polygon in gdstk.boolean(plane, openings, "not"):
             shapes.polygons.append((MET2, [(int(round(x)), int(round(y))) for x, y in polygon.points]))
 
-    width = field_end
-    ports = {net: spine_x[net] for net in subckt.ports}
-    return shapes, width, top, ports
+    # the left spine field starts the cell at x = 0
+    offset = LEFT_GAP + max(0, len(left_keys) - 1) * SPINE + SPINE_WIDTH // 2 + 400 if left_keys else 0
+    cell = Shapes()
+    cell.add(shapes, offset, 0)
+    width = field_end + offset
+    ports = {net: spine_x[net] + offset for net in subckt.ports}
+    return cell, width, top, ports
 
 
 # ----------------------------------------------------------------------------
