@@ -87,7 +87,7 @@ XA15 GC   VPC  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2     l=4     ad=0.58   as=0.
 * Miller compensation. The nulling device sits in weak overdrive at ss_cold,
 * where its resistance is highest, so it is kept short.
 XA16 Z    VDDA ZR   VSSA sky130_fd_pr__nfet_01v8 w=0.42  l=1.6   ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ nulling resistor
-XCC  ZR   GC   sky130_fd_pr__cap_mim_m3_1 w=4.2   l=4.2                                                 $ Miller capacitor, 35 fF
+XCC  ZR   GC   sky130_fd_pr__cap_mim_m3_1 w=6     l=6                                                   $ Miller capacitor, 72 fF, because 35 fF gives 23 deg with the drawn wiring
 
 * ----------------------------------------------------------------------------
 * Sensing loop
