@@ -500,7 +500,7 @@ def pair_sides(subckt, pair, section):
             for d in devices}
 
 
-def sections(subckt):
+def sections(subckt, apart=frozenset()):
     """Each ruled section of the netlist, as clusters of one device type and
     body, and MIM capacitors, in the order they first appear.
 
@@ -508,8 +508,8 @@ def sections(subckt):
     serves the switch, the pair, and what serves the dummy in mirror order,
     so that both gate lines run alike from the middle of the row.
 
-    Elsewhere a MOS capacitor goes after the rest of its section, so that a
-    large decoupling gate never splits an amplifier over two rows."""
+    In the sections listed in `apart` the MOS capacitors go after the rest
+    of the section."""
     mos = [d for d in subckt.devices if isinstance(d, Mos)]
     by_name = {d.name: d for d in mos}
     strips = build_strips(mos)
@@ -526,7 +526,7 @@ def sections(subckt):
             rank = (-2, 0 if device else 1)
         elif strip.pair is not None:
             rank = (0, 0)
-        elif device not in sides and is_capacitor(by_name[device]):
+        elif strip.section in apart and device not in sides and is_capacitor(by_name[device]):
             rank = (2, 0)
         else:
             side = sides.get(device, 0)
@@ -572,6 +572,19 @@ def rows_of(subckt, quiet=frozenset()):
         if any(key[0] != "mim" and any(s.pair for s in items) for key, items in section):
             widest = max(widest, sum(cluster_span(key, items) for key, items in section))
     limit = max(widest, int(ROW_ASPECT * math.sqrt(area) / PITCH))
+
+    # A section that fits in one row only without its MOS capacitors gets
+    # them at its end, so that a large decoupling gate never splits an
+    # amplifier over two rows.
+    def need(section):
+        return sum(cluster_span(key, items) for key, items in section)
+
+    apart = set()
+    for section in sections(subckt, {d.section for d in subckt.devices}):
+        kept = [(key, items) for key, items in section if key[2] != "capacitor"]
+        if need(section) > limit >= need(kept) and len(kept) < len(section):
+            apart.add(section[0][1][0].section)
+    groups = sections(subckt, apart)
 
     rows = [[]]
     used = 0
