@@ -791,9 +791,9 @@ def draw_leaf(subckt):
 
     # Quiet spines stand to the right of the rows, each between two shield
     # spines and over a met2 shield plane, so that no track couples into a
-    # spine that it passes under. The other spines stand to the left, so
-    # that a signal track never runs under the plane or beside a quiet
-    # track on its way to its spine.
+    # spine that it passes under. A signal spine stands to the left where
+    # that is shorter, so that its tracks stay off the plane, or else to
+    # the right of the quiet spines.
     multi = sorted(net for net, where in channels_of.items() if len(where) > 1)
     ports = list(subckt.ports)
     quiet_spines = [net for group in (roles.stored, roles.quiet)
@@ -807,8 +807,27 @@ def draw_leaf(subckt):
         keys.append(roles.shield)
         for net in quiet_spines:
             keys += [net, ("shield", len(keys))]
-    left_keys = [net for net in other_spines if net not in keys]
+    # each of the others on the side that gives it the shorter tracks
     field_x = right_edge + SPINE_GAP
+    field_far = field_x + len(keys) * SPINE
+    extent = {}
+    for channel_pins in pins:
+        reach = {}
+        for x, _, _, net in channel_pins:
+            low, high = reach.get(net, (x, x))
+            reach[net] = (min(low, x), max(high, x))
+        for net, (low, high) in reach.items():
+            left, right = extent.get(net, (0, 0))
+            extent[net] = (left + high + LEFT_GAP, right + field_far - low)
+    left_keys = []
+    for net in other_spines:
+        if net in keys:
+            continue
+        left, right = extent.get(net, (0, 1))
+        if left <= right:
+            left_keys.append(net)
+        else:
+            keys.append(net)
     spine_x = {key: field_x + i * SPINE for i, key in enumerate(keys)}
     spine_x.update({key: -LEFT_GAP - i * SPINE for i, key in enumerate(left_keys)})
     net_spine = {key: x for key, x in spine_x.items() if isinstance(key, str)}
