@@ -349,12 +349,13 @@ def build_strips(devices):
 # ----------------------------------------------------------------------------
 
 class Block:
-    def __init__(self, shapes, span, height, pins, name):
+    def __init__(self, shapes, span, height, pins, name, devices=()):
         self.shapes = shapes
         self.span = span        # grid lines it takes, gap not included
         self.height = height
         self.pins = pins        # (grid line, y, net)
         self.name = name
+        self.devices = list(devices)
 
 
 def ring(shapes, kind, x0, y0, x1, y1):
@@ -415,7 +416,8 @@ def device_block(kind, body, strips, name, drops=False):
     elif body != "VSSA":
         # an nfet body off VSSA sits on its own cut of the substrate
         shapes.rect(SUBCUT, outer[0] - 500, outer[1] - 500, outer[2] + 500, outer[3] + 500)
-    return Block(shapes, k_last + 2, outer[3], pins, name)
+    devices = dict.fromkeys(f.device for strip in strips for f in strip.fingers if f.device)
+    return Block(shapes, k_last + 2, outer[3], pins, name, devices)
 
 
 def mim_block(device):
@@ -453,7 +455,7 @@ def mim_block(device):
 
     span = math.ceil((x1 + 140 + 300) / PITCH)
     pins = [(k_bottom, yb, device.bottom), (k_top, yi - 180, device.top)]
-    return Block(shapes, span, yi + 400, pins, device.name)
+    return Block(shapes, span, yi + 400, pins, device.name, [device.name])
 
 
 # ----------------------------------------------------------------------------

@@ -251,3 +251,58 @@ def test_quiet_block_gets_a_shield_plane_and_a_bare_block_none():
     routing = read(ROOT / "spice" / "routing.spice", "routing")
     shapes, _, _, _ = copiers.draw_leaf(routing)
     assert shapes.polygons == []
+
+
+# ----------------------------------------------------------------------------
+# Capacitors and signal spines
+# ----------------------------------------------------------------------------
+
+SPLIT = """\
+.subckt split VDD VSS IB IN OUT
+* ----------------------------------------------------------------------------
+* Amplifier
+* ----------------------------------------------------------------------------
+XA1   N1   IN   TL   VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.5
+XA2   OUT  VR   TL   VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.5
+XRC   VSS  VR   VSS  VSS  sky130_fd_pr__nfet_01v8 w=15 l=15
+XA3   TL   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
+XA4   N1   N1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2
+XA5   OUT  N1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2
+XB    IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
+XR    VR   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2
+* ----------------------------------------------------------------------------
+* Output
+* ----------------------------------------------------------------------------
+XO    OUT  IN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=96 l=1
+.ends split
+"""
+
+
+def test_capacitor_goes_last_where_that_keeps_its_section_in_one_row(tmp_path):
+    path = tmp_path / "split.spice"
+    path.write_text(SPLIT)
+    block = read(path, "split")
+    rows = copiers.rows_of(block, copiers.Roles(block).quiet)
+    where = {name: index for index, row in enumerate(rows) for b in row for name in b.devices}
+    amplifier = ["XA1", "XA2", "XA3", "XA4", "XA5", "XB", "XR"]
+    assert {where[name] for name in amplifier} == {0}
+    assert where["XRC"] == 1
+
+
+def test_without_the_split_a_capacitor_keeps_its_netlist_place(tmp_path):
+    path = tmp_path / "split.spice"
+    path.write_text(SPLIT.replace("w=96 l=1", "w=8 l=1").replace("w=15 l=15", "w=4 l=4"))
+    block = read(path, "split")
+    rows = copiers.rows_of(block, copiers.Roles(block).quiet)
+    names = next(b.devices for b in rows[0] if "XRC" in b.devices)
+    assert names.index("XA2") < names.index("XRC") < names.index("XA3")
+
+
+def test_signal_spines_stand_on_the_side_of_their_pins():
+    # The p-copier's switch lines reach the rows at the left, the
+    # n-copier's at the right, and both keep the bias lines on the right.
+    for name, side in (("pcopier", -1), ("ncopier", 1)):
+        block = read(ROOT / "spice" / f"{name}.spice", name)
+        _, _, _, ports = copiers.draw_leaf(block)
+        assert side * (ports["SMP"] - ports["IBN"]) > 0
+        assert ports["T"] < ports["IBN"]
