@@ -254,3 +254,19 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    1             1d40e3a  1.867             first extracted copiers
    2             49882f7  2.482             stored gate shielded
    ============  =======  ================  ========================
+
+5.5 p-copier regulation loop at 19 deg when drawn
+   With the extracted p-copier the regulation loop of the loops bench had
+   19.1 deg at tt (25 deg at ss_hot), against 51 deg on the schematic.
+   The amplifier was split over two rows by its 2 pF MOS capacitor, so N1,
+   N2, NL, TL and Z ran in two channels to spines at the right, and their
+   tracks passed under the met2 shield plane. NL was shielded as a diode
+   net. D1 carried 59 fF of wiring, GC 60 fF, Z 41 fF and NL 32 fF. Fix:
+   the MOS capacitor goes to the end of its section, NL is no longer
+   quiet, and signal spines stand to the left, which left 33, 26, 16 and
+   11 fF and gave 23 deg. Even half of that wiring gave 35 deg in a trial
+   on the extracted netlist, so the Miller capacitor XCC was raised from
+   35 to 72 fF (w = l = 6 um). The loops bench then read 47.5 deg at tt
+   (worst loop, sample at 36 uA), 58.1 deg at ss_hot and 48.4 deg at
+   ss_cold, with the crossover at 15 to 22 MHz at tt.
+

@@ -65,13 +65,25 @@ share the substrate.
 
 The ruled sections of the netlist are placed in order, each in one row
 where it fits, so that the bootstrap of the memory switch, the regulation
-loop and the bias lines stay local. Every contact column and gate head
-rises in met2 on its own line of a 0.48 um grid to a met1 track in the
-channel above its row. Tracks are assigned by the left-edge rule. Nets that
-appear in more than one row, and every port, also get a met3 spine to the
-right of the rows. Each port is labelled on its spine at the top edge of
-the cell. The MIM capacitors bring their bottom plate out on met3 and their
-top plate through met4 to a met3 island 1.3 um clear of the bottom plate.
+loop and the bias lines stay local. A section that fits in one row only
+without its MOS capacitors gets them at its end, which keeps the p-copier's
+regulation amplifier in one row and its inner nets in one channel. Every
+contact column and gate head rises in met2 on its own line of a 0.48 um
+grid to a met1 track in the channel above its row, or, for a quiet net, in
+the channel below. Tracks are assigned by the left-edge rule. Nets that
+appear in more than one channel, and every port, also get a met3 spine.
+Each port is labelled on its spine at the top edge of the cell. The MIM
+capacitors bring their bottom plate out on met3 and their top plate
+through met4 to a met3 island 1.3 um clear of the bottom plate.
+
+A quiet net holds a bias or a stored value: the stored gate, a diode that
+carries a bias line, a line decoupled to a rail, and the inner nets of the
+memory switch's section. A diode fed from a signal node, such as the
+mirror load of an amplifier, is not quiet. The quiet spines stand to the
+right of the rows, each between two VSSA spines and over a met2 shield
+plane tied to VSSA. Every other spine stands on the side of the rows that
+gives its tracks the shorter length, so that a signal track runs under the
+shield plane only when its pins lie at the right.
 
 The stored gate (G) runs between two VSSA tracks in every channel and
 between two VSSA spines, so that the switched lines (SMP, SMPB, GSM, GSD)
