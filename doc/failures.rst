@@ -268,5 +268,7 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    on the extracted netlist, so the Miller capacitor XCC was raised from
    35 to 72 fF (w = l = 6 um). The loops bench then read 47.5 deg at tt
    (worst loop, sample at 36 uA), 58.1 deg at ss_hot and 48.4 deg at
-   ss_cold, with the crossover at 15 to 22 MHz at tt.
+   ss_cold, with the crossover at 15 to 22 MHz at tt. Open: ff_cold reads
+   43.0 deg (sample at 0 uA), and the sensing loop at 36 uA reads 43.8 deg
+   at ss_hot and 40.3 deg at ss_cold (42.1 deg at ss_hot before the fix).
 
