@@ -52,6 +52,7 @@ SPINE = 800           # met3 spine pitch
 SPINE_WIDTH = 400
 SPINE_GAP = 2000      # last block to the first spine; MIM plates need 1.2 um
 PLANE_GAP = 600       # last block to the shield plane under the spines
+LEFT_GAP = 1000       # first block to the first spine of the left field
 BLOCK_GAP = 4         # grid lines between two blocks (1.7 um of implant gap)
 END_GAP = 600         # free end to end on one track
 CONTACT_TO_GATE = 140 # contact centre to gate edge: 85 + 55 (licon.11)
@@ -348,12 +349,13 @@ def build_strips(devices):
 # ----------------------------------------------------------------------------
 
 class Block:
-    def __init__(self, shapes, span, height, pins, name):
+    def __init__(self, shapes, span, height, pins, name, devices=()):
         self.shapes = shapes
         self.span = span        # grid lines it takes, gap not included
         self.height = height
         self.pins = pins        # (grid line, y, net)
         self.name = name
+        self.devices = list(devices)
 
 
 def ring(shapes, kind, x0, y0, x1, y1):
@@ -414,7 +416,8 @@ def device_block(kind, body, strips, name, drops=False):
     elif body != "VSSA":
         # an nfet body off VSSA sits on its own cut of the substrate
         shapes.rect(SUBCUT, outer[0] - 500, outer[1] - 500, outer[2] + 500, outer[3] + 500)
-    return Block(shapes, k_last + 2, outer[3], pins, name)
+    devices = dict.fromkeys(f.device for strip in strips for f in strip.fingers if f.device)
+    return Block(shapes, k_last + 2, outer[3], pins, name, devices)
 
 
 def mim_block(device):
@@ -452,7 +455,7 @@ def mim_block(device):
 
     span = math.ceil((x1 + 140 + 300) / PITCH)
     pins = [(k_bottom, yb, device.bottom), (k_top, yi - 180, device.top)]
-    return Block(shapes, span, yi + 400, pins, device.name)
+    return Block(shapes, span, yi + 400, pins, device.name, [device.name])
 
 
 # ----------------------------------------------------------------------------
@@ -463,6 +466,10 @@ def terminals(device):
     if isinstance(device, Mim):
         return {device.top, device.bottom}
     return {device.drain, device.gate, device.source, device.body}
+
+
+def is_capacitor(device):
+    return device.drain == device.source == device.body
 
 
 def pair_sides(subckt, pair, section):
@@ -495,14 +502,18 @@ def pair_sides(subckt, pair, section):
             for d in devices}
 
 
-def sections(subckt):
+def sections(subckt, apart=frozenset()):
     """Each ruled section of the netlist, as clusters of one device type and
     body, and MIM capacitors, in the order they first appear.
 
     In the memory pair's section the copying array comes first, then what
     serves the switch, the pair, and what serves the dummy in mirror order,
-    so that both gate lines run alike from the middle of the row."""
+    so that both gate lines run alike from the middle of the row.
+
+    In the sections listed in `apart` the MOS capacitors go after the rest
+    of the section."""
     mos = [d for d in subckt.devices if isinstance(d, Mos)]
+    by_name = {d.name: d for d in mos}
     strips = build_strips(mos)
     sides = {}
     for strip in strips:
@@ -517,10 +528,14 @@ def sections(subckt):
             rank = (-2, 0 if device else 1)
         elif strip.pair is not None:
             rank = (0, 0)
+        elif strip.section in apart and device not in sides and is_capacitor(by_name[device]):
+            rank = (2, 0)
         else:
             side = sides.get(device, 0)
             rank = (side, -position * side)
         tag = "copy" if strip.beside is not None else ""
+        if rank[0] == 2:
+            tag = "capacitor"
         items.append((strip.section, rank, position, (strip.kind, strip.body, tag), strip))
     for cap in subckt.devices:
         if isinstance(cap, Mim):
@@ -559,6 +574,19 @@ def rows_of(subckt, quiet=frozenset()):
         if any(key[0] != "mim" and any(s.pair for s in items) for key, items in section):
             widest = max(widest, sum(cluster_span(key, items) for key, items in section))
     limit = max(widest, int(ROW_ASPECT * math.sqrt(area) / PITCH))
+
+    # A section that fits in one row only without its MOS capacitors gets
+    # them at its end, so that a large decoupling gate never splits an
+    # amplifier over two rows.
+    def need(section):
+        return sum(cluster_span(key, items) for key, items in section)
+
+    apart = set()
+    for section in sections(subckt, {d.section for d in subckt.devices}):
+        kept = [(key, items) for key, items in section if key[2] != "capacitor"]
+        if need(section) > limit >= need(kept) and len(kept) < len(section):
+            apart.add(section[0][1][0].section)
+    groups = sections(subckt, apart)
 
     rows = [[]]
     used = 0
@@ -617,8 +645,9 @@ class Roles:
     """Nets of a leaf cell by what they do, found by connection.
 
     A quiet net holds a voltage that sets a current or a charge while the
-    copier holds: the stored gate, the gate line of a diode, a line
-    decoupled to a rail by a MOS or MIM capacitor, and every inner net of
+    copier holds: the stored gate, a bias line (a diode on a port or fed
+    from bias lines alone), a line decoupled to a rail by a MOS or MIM
+    capacitor, and every inner net of
     the memory pair's section (the bootstrap plates and the held copy of the
     sensing node). Quiet nets are shielded.
     """
@@ -626,14 +655,13 @@ class Roles:
     def __init__(self, subckt):
         mos = [d for d in subckt.devices if isinstance(d, Mos)]
         self.rails = {port for port in subckt.ports if any(d.body == port for d in mos)}
+        self.ports = set(subckt.ports)
         pairs = memory_pair(mos)
         self.stored = {node: shield for _, _, node, shield in pairs}
 
         quiet = set(self.stored)
         for device in mos:
             if device.drain == device.source and device.drain in self.rails:
-                quiet.add(device.gate)
-            if device.drain == device.gate:
                 quiet.add(device.gate)
         for cap in subckt.devices:
             if isinstance(cap, Mim) and {cap.top, cap.bottom} & self.rails:
@@ -642,6 +670,7 @@ class Roles:
             section = [d for d in subckt.devices if d.section == strip.section]
             inner = set().union(*(terminals(d) for d in section))
             quiet |= inner - set(subckt.ports) - {node} - strip.pair.outer - {d.gate for d in members}
+        quiet |= self.bias_lines(mos, quiet)
         self.quiet = quiet - self.rails
 
         shields = list(self.stored.values())
@@ -649,6 +678,30 @@ class Roles:
             bodies = [d.body for d in mos if d.kind == "n" and d.body in self.rails]
             shields = sorted(bodies, key=bodies.count, reverse=True)
         self.shield = shields[0] if shields else None
+
+    def bias_lines(self, mos, quiet):
+        """Diode nets that carry a bias line, found by what feeds them.
+
+        A diode on a port is a bias input. Any other diode is a bias line
+        when every device that feeds its current has its gate and its other
+        channel end on a rail or on a bias line; a diode fed from a signal
+        node (the mirror load of an amplifier, a diode behind a switch) is
+        part of a fast loop, and a shield would add a pole to it.
+        """
+        fixed = set(self.rails) | quiet
+        diodes = {d.gate for d in mos if d.drain == d.gate}
+        lines = {net for net in diodes if net in self.ports}
+        grew = True
+        while grew:
+            grew = False
+            for net in sorted(diodes - lines):
+                known = fixed | lines
+                feeders = [d for d in mos if net in (d.drain, d.source) and not d.drain == d.gate == net]
+                ends = [d.source if d.drain == net else d.drain for d in feeders]
+                if all(d.gate in known and end in known for d, end in zip(feeders, ends)):
+                    lines.add(net)
+                    grew = True
+        return lines
 
 
 def stack_to_met3(shapes, x, y):
@@ -675,7 +728,7 @@ class Channel:
             spans[net] = (min(low, x), max(high, x))
         for net in spans:
             if net in spine_x:
-                spans[net] = (spans[net][0], max(spans[net][1], spine_x[net]))
+                spans[net] = (min(spans[net][0], spine_x[net]), max(spans[net][1], spine_x[net]))
         for net, (low, high) in spans.items():
             spans[net] = (low, max(high, low + 600))
         self.spans = spans
@@ -738,9 +791,11 @@ def draw_leaf(subckt):
         for _, _, _, net in channel_pins:
             channels_of.setdefault(net, set()).add(index)
 
-    # Spines: quiet nets first, each between two shield spines, then the
-    # rest. Every spine stands over a met2 shield plane, so that no track
-    # couples into a spine that it passes under.
+    # Quiet spines stand to the right of the rows, each between two shield
+    # spines and over a met2 shield plane, so that no track couples into a
+    # spine that it passes under. A signal spine stands to the left where
+    # that is shorter, so that its tracks stay off the plane, or else to
+    # the right of the quiet spines.
     multi = sorted(net for net, where in channels_of.items() if len(where) > 1)
     ports = list(subckt.ports)
     quiet_spines = [net for group in (roles.stored, roles.quiet)
@@ -754,9 +809,29 @@ def draw_leaf(subckt):
         keys.append(roles.shield)
         for net in quiet_spines:
             keys += [net, ("shield", len(keys))]
-    keys += [net for net in other_spines if net not in keys]
+    # each of the others on the side that gives it the shorter tracks
     field_x = right_edge + SPINE_GAP
+    field_far = field_x + len(keys) * SPINE
+    extent = {}
+    for channel_pins in pins:
+        reach = {}
+        for x, _, _, net in channel_pins:
+            low, high = reach.get(net, (x, x))
+            reach[net] = (min(low, x), max(high, x))
+        for net, (low, high) in reach.items():
+            left, right = extent.get(net, (0, 0))
+            extent[net] = (left + high + LEFT_GAP, right + field_far - low)
+    left_keys = []
+    for net in other_spines:
+        if net in keys:
+            continue
+        left, right = extent.get(net, (0, 1))
+        if left <= right:
+            left_keys.append(net)
+        else:
+            keys.append(net)
     spine_x = {key: field_x + i * SPINE for i, key in enumerate(keys)}
+    spine_x.update({key: -LEFT_GAP - i * SPINE for i, key in enumerate(left_keys)})
     net_spine = {key: x for key, x in spine_x.items() if isinstance(key, str)}
 
     channels = [Channel(channel_pins, roles, net_spine) for channel_pins in pins]
@@ -844,9 +919,13 @@ def draw_leaf(subckt):
         for polygon in gdstk.boolean(plane, openings, "not"):
             shapes.polygons.append((MET2, [(int(round(x)), int(round(y))) for x, y in polygon.points]))
 
-    width = field_end
-    ports = {net: spine_x[net] for net in subckt.ports}
-    return shapes, width, top, ports
+    # the left spine field starts the cell at x = 0
+    offset = LEFT_GAP + max(0, len(left_keys) - 1) * SPINE + SPINE_WIDTH // 2 + 400 if left_keys else 0
+    cell = Shapes()
+    cell.add(shapes, offset, 0)
+    width = field_end + offset
+    ports = {net: spine_x[net] + offset for net in subckt.ports}
+    return cell, width, top, ports
 
 
 # ----------------------------------------------------------------------------
