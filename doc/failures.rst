@@ -253,7 +253,15 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    ============  =======  ================  ========================
    1             1d40e3a  1.867             first extracted copiers
    2             49882f7  2.482             stored gate shielded
+   3             ac833bf  3.51              quiet nets shielded
+   4             f653b87  3.83 to 4.43      amplifier in one row
+                          (all corners)
    ============  =======  ================  ========================
+
+   Attempt 4 is from ``signoff run signoff/copiers.toml``. The drawn
+   copiers now read about what the schematic reads (3.6 to 4.2 MOhm), so
+   what is left is the n-copier's circuit, whose regulation gain is too low
+   for its linear-region M1 (the zout row).
 
 5.5 p-copier regulation loop at 19 deg when drawn
    With the extracted p-copier the regulation loop of the loops bench had
@@ -271,4 +279,20 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    ss_cold, with the crossover at 15 to 22 MHz at tt. Open: ff_cold reads
    43.0 deg (sample at 0 uA), and the sensing loop at 36 uA reads 43.8 deg
    at ss_hot and 40.3 deg at ss_cold (42.1 deg at ss_hot before the fix).
+
+5.6 Signal-dependent held current of the drawn copiers
+   With the drawn copiers the transfer bench at tt reads 6.08 LSB
+   (``signoff sim signoff/melsi.toml transfer --corner tt``, commit
+   1cba047), against 0.84 LSB on the schematic of the same commit
+   (``signoff sim review/review.toml transfer --corner tt``). The doubling
+   errors run from -402 nA at a 2 uA residue to +146 nA at 34 uA. The
+   zout bench at 27 C (``--at temp=27``) shows why. The extracted n-copier
+   holds -0.251, 17.793 and 35.839 uA for 0, 18 and 36 uA, and the
+   p-copier -0.193, -18.236 and -36.270 uA. The error now moves by
+   +90 nA and -77 nA over the range, against +13 nA and -10 nA on the
+   schematic. Open: the charge that the memory switches leave on the
+   stored gate follows the signal once the switched lines carry their
+   wiring (5.1 to 5.3). The whole converter at tt reads 5.30 LSB with the
+   drawn core (``signoff sim signoff/melsi.toml adc_dc --corner tt``,
+   commit 1cba047), against 0.40 LSB on the schematic (commit 188c3c3).
 
