@@ -138,6 +138,62 @@ class GroundedTriode:
 
 
 @dataclass(frozen=True)
+class TriodeStack:
+    """Vds1 across a PMOS triode whose gate hangs one diode below its drain.
+
+    The triode and the diode share one line unit, so Vds1 follows the
+    diode's overdrive across the corners, as M1's overdrive at J does. The
+    diode's well is tied to its own source. The sink mirrors its line into
+    the diode's gate, and its current is solved together with Vds1.
+    """
+    triode: Shape
+    diode: Shape
+    sink: Shape
+    filter_farads: float
+    line_units: int
+
+    def stack(self, kit, current):
+        triode = kit.pfet.device(self.triode.w, self.triode.l)
+        diode = kit.pfet.device(self.diode.w, self.diode.l).diode(current)
+        low, high = 0.0, kit.vdd - diode
+        for _ in range(60):
+            vds1 = (low + high) / 2
+            if triode.point(vds1 + diode, vds1)["id_a"] > current:
+                high = vds1
+            else:
+                low = vds1
+        return (low + high) / 2, diode
+
+    def solve(self, kit):
+        sink = kit.nfet.device(self.sink.w, self.sink.l)
+        current = LINE_AMPS
+        for _ in range(100):
+            vds1, diode = self.stack(kit, current)
+            update = mirrored(sink, kit.vdd - vds1 - diode)
+            if abs(update - current) < 1e-7 * LINE_AMPS:
+                return vds1, update, diode
+            current = (current + update) / 2
+        raise SizeError("the Vds1 stack and its sink current do not settle")
+
+    def vds1(self, kit):
+        return self.solve(kit)[0]
+
+    def noise(self, kit, vds1):
+        _, current, gate = self.solve(kit)
+        triode = kit.pfet.point(self.triode.w, self.triode.l, vds1 + gate, vds1)
+        diode = kit.pfet.point(self.diode.w, self.diode.l, gate, gate)
+        sink = kit.nfet.device(self.sink.w, self.sink.l).at_current(current, kit.vdd - vds1 - gate)
+        conductance = triode["gm_s"] + triode["gds_s"]
+        share = triode["gm_s"] / (diode["gm_s"] + diode["gds_s"])
+        density = (triode["sid_a2_per_hz"] + diode["sid_a2_per_hz"] * share ** 2
+                   + sink["sid_a2_per_hz"] * (1 - share) ** 2) / conductance ** 2
+        return [(density, conductance / (2 * math.pi * self.filter_farads))]
+
+    def describe(self, kit):
+        return f"Vds1 stack {self.solve(kit)[1] * 1e6:.2f} uA"
+
+
+@dataclass(frozen=True)
 class Copier:
     cell: str
     m1_type: str
@@ -193,7 +249,7 @@ NCOPIER = Copier(
 PCOPIER = Copier(
     cell="pcopier",
     m1_type="pfet",
-    m1_units=2,
+    m1_units=3,
     m1=Shape(5, 1),
     m2_units=3,
     m2=Shape(4, 0.35),
@@ -208,8 +264,8 @@ PCOPIER = Copier(
     bootstrapped=False,
     amplifier=Amplifier(tail_amps=1.25e-6, tail=Shape(10, 1), pair=Shape(4, 0.5), load=Shape(2, 0.5),
                         fold_amps=1.25e-6, fold=Shape(4, 2)),
-    reference=GroundedTriode(device=Shape(0.42, 2.5), sink=Shape(10, 1), filter_farads=2e-12,
-                             line_units=1),
+    reference=TriodeStack(triode=Shape(1.5, 1.5), diode=Shape(2, 1), sink=Shape(10, 1), filter_farads=2e-12,
+                          line_units=1),
     sense_farads=1.07e-12,
     gate_integrates=False,
 )
