@@ -98,7 +98,7 @@ current, 1.25 uA.
      - pcopier
    * - M1 units (W/L, um)
      - 3 x 7/7 nfet
-     - 2 x 5/1 pfet
+     - 3 x 5/1 pfet
    * - Cascode M2 units
      - 2 x 16/0.5
      - 3 x 4/0.35
@@ -120,7 +120,8 @@ current, 1.25 uA.
    * - Vds1 reference
      - Triode pair 2 x 0.5/14 from a 0.5/14 diode, level shift and follower
        4/0.5, 1 pF on the replica gate
-     - 0.42/2.5 pfet with its gate on VSSA, sunk by a 10/1 unit, 2 pF
+     - 1.5/1.5 pfet triode under a 2/1 pfet diode, one 10/1 sink for
+       both, 2 pF
    * - Capacitance integrated by the sampling loop
      - Cg of M1 plus 0.16 pF (H and its held copy)
      - 1.07 pF (C_H)
@@ -131,8 +132,8 @@ current, 1.25 uA.
 The drain voltages of the J units were read at ss_hot from the operating
 points of the review-headroom deck, with those two nodes added to a copy of
 it that is not kept (n-copier JS at 0.32 V below VDDA, p-copier KX at
-0.27 V). The same copy gave the p-copier's Vds1 reference 1.393 uA, against
-1.38 uA from the tables.
+0.27 V). The same copy gave the first p-copier's grounded-gate Vds1
+reference 1.393 uA, against 1.38 uA from the tables.
 
 3 Sizes
 =======
@@ -167,8 +168,10 @@ against its diode's, read from the tables. J is the units' current at the
 given drain voltage. The n-copier's Vds1 is the drain voltage of its triode
 pair at the diode's gate voltage, because the level shift and the follower
 above it are equal devices at equal currents. The p-copier's Vds1 is the
-drain voltage of its grounded-gate pfet, solved together with the current of
-its sink, which carries about a tenth more than the line. M1 carries J plus
+drop across its pfet triode, whose gate sits one diode voltage below the
+triode's drain. The triode and the diode carry the current of one sink, and
+Vds1 is solved together with that current, which the sink's drain voltage
+sets between 1.18 and 1.28 uA. M1 carries J plus
 the residue r, from 0 to 2 Ir (Ir = 18 uA) in 37 steps, in both copiers. Vgs
 follows from the tables at Vds1, and gm1, gds1 and Cg (Cgg with overlaps)
 are summed over the units.
@@ -202,8 +205,9 @@ part above 1/dt counts twice. The parts are:
 - the Vds1 reference, gds1^2 times the noise at its output: for the
   n-copier the triode node (source unit and pair over the pair's gds), the
   level shift and the follower, and the replica gate filtered by its 1 pF;
-  for the p-copier the pfet and its sink over the pfet's gds, filtered by
-  2 pF;
+  for the p-copier the triode, the diode (times gm_t over the diode's
+  conductance) and the sink (times one minus that ratio), over the triode's
+  gm + gds, filtered by 2 pF;
 - the J units' own channel noise.
 
 The amplifier and its reference reach M1's drain inside the regulation

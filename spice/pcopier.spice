@@ -70,7 +70,7 @@ XKC4 T    VC   KX   VSSA sky130_fd_pr__nfet_01v8 w=4     l=1     ad=1.16   as=1.
 XR1  VR   RG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58  $ Vds1 triode, 0.09 to 0.13 V over the corners
 XR2  RG   RG   VR   VR   sky130_fd_pr__pfet_01v8 w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ diode, well on its source; sets the triode's overdrive
 XR4  RG   IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58 $ NMOS unit
-XRC  VSSA VR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=15    l=15    ad=4.35   as=4.35   pd=30.58  ps=30.58 $ 2 pF, filters XR1 and XR4 noise above about 0.7 MHz
+XRC  VSSA VR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=15    l=15    ad=4.35   as=4.35   pd=30.58  ps=30.58 $ 2 pF, filters the Vds1 stack above 1 to 1.4 MHz
 
 XA1  N1   D1   TL   VSSA sky130_fd_pr__nfet_01v8 w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ input pair
 XA2  N2   VR   TL   VSSA sky130_fd_pr__nfet_01v8 w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ input pair

@@ -209,6 +209,19 @@ def test_grounded_triode_solves_vds1_with_its_sink_current():
     assert current > 1.3 * size.LINE_AMPS
 
 
+def test_triode_stack_carries_its_sink_current(kit):
+    reference = size.TriodeStack(triode=size.Shape(1.5, 1.5), diode=size.Shape(2, 1), sink=size.Shape(10, 1),
+                                 filter_farads=2e-12, line_units=1)
+    vds1, current, gate = reference.solve(kit)
+    triode = kit.pfet.point(1.5, 1.5, vds1 + gate, vds1)
+    assert triode["id_a"] == pytest.approx(current, rel=1e-4)
+    assert kit.pfet.point(2, 1, gate, gate)["id_a"] == pytest.approx(current, rel=1e-4)
+    assert current == pytest.approx(size.mirrored(kit.nfet.device(10, 1), 1.8 - vds1 - gate), rel=1e-4)
+    density, corner = reference.noise(kit, vds1)[0]
+    assert density > 0 and corner == pytest.approx(
+        (triode["gm_s"] + triode["gds_s"]) / (2 * math.pi * 2e-12), rel=1e-6)
+
+
 def test_report_takes_the_longest_tau(kit):
     found = size.figures(size.NCOPIER, kit)
     text = size.report(size.NCOPIER, found)
