@@ -548,7 +548,8 @@ the floor to 15.1 to 15.5 nA.
 =================================
 
 The table compares the printouts of sections 5.1 and 5.2 with the README's
-review runs, which were made on the same copier netlists (commit 1f5656a), and with the hand estimate of the floor in the design review.
+review runs, which were made on the same copier netlists (commit 1f5656a),
+and with the hand estimate of the floor in the design review.
 
 .. list-table::
    :header-rows: 1
