@@ -163,6 +163,57 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    A w = 2 um routing switch dropped 0.42 V at 36 uA at ss_cold, holding the
    terminal far from V_IO. Fix: w = 6 um routing switches in the core.
 
+3.13 p-copier M1 out of the linear region at ss
+   make size put M1's lowest Vgs - Vth - Vds1 at -55 mV at ss_cold and
+   -72 mV at ss_hot. The transfer bench read 59.3 and 3.23 LSB there, and
+   the regulation loop had 22.3 deg at ss_cold. Cause: the grounded-gate
+   pfet that set Vds1 gave 0.089 V at ff_cold and 0.230 V at ss_hot,
+   because its overdrive is VDDA less a threshold, while M1's overdrive at
+   J follows M1's own beta. The window at ss_cold is narrow in any case.
+   With J at 9.4 uA and 46 uA at full scale, M1 is linear at J only below
+   Vds1 of about 0.1 V if its gate is to stay near 0.1 V at full scale.
+   Fix: Vds1 is the drop of a 1.5/1.5 pfet triode whose gate hangs one
+   2/1 pfet diode below its drain. Both carry the one line unit of the old
+   reference, so Vds1 follows the diode's overdrive (0.092 to 0.127 V),
+   and M1 has a third 5/1 unit. The attempts are below. Margins and
+   noise come from make size (rms over the range, worst corner), the
+   loops from ``signoff sim review/review.toml loops --corner C`` on the
+   schematic.
+
+   =======  ==============================  ==================  =========  ===========  ========================
+   Attempt  Change                          Lowest margin (tt,  Gate at    Floor,       Loops (tt, ss_hot,
+                                            ss_hot, ff_cold,    46 uA,     amplifier    ff_cold, ss_cold)
+                                            ss_cold)            ss_cold    part
+   =======  ==============================  ==================  =========  ===========  ========================
+   0        first cut                       +14, -72, +62,      0.119 V    13.9, 131.7  51.7, 51.8, 42.5, 22.3
+                                            -55 mV                         nA
+   1        grounded-gate pfet resized      best +6 mV          0.015 V    11.8, 139.5  not run
+            (0.42 to 1 um by 1 to 7 um),                        at that
+            M1 of 1 to 4 units, 1152                            point
+            pairs from the tables
+   2        Vds1 stack, M1 3 x 5/1          +11, +3, +15,       0.074 V    15.5, 158.5  49.67, 50.24, 38.90,
+            (commit a534271)                +19 mV                         nA           48.99
+   3        attempt 2, nulling device       as attempt 2        0.074 V    as 2         ff_cold 47.97; ss_cold
+            XA16 at l = 3.2 um                                                          held 2.42 uA at 0 uA in
+                                                                                        the transient, bench
+                                                                                        fails
+   4        attempt 2, XA16 at l = 2.4 um   as attempt 2        0.074 V    as 2         ff_cold 43.51; ss_cold
+                                                                                        held -4.66 uA at 0 uA,
+                                                                                        bench fails
+   =======  ==============================  ==================  =========  ===========  ========================
+
+   Attempt 2 is kept, with XA16 at l = 1.6 um. Its p-copier loops read at
+   least 51.2 deg at ss_cold (71.4 deg in regulation, against 22.3), so
+   the copier_pm figures of 48.99 and 50.24 deg there and at ss_hot are the
+   n-copier's and the p-copier's sensing loops. At ff_cold the p-copier's
+   regulation loop at 0 uA in sampling reads 38.90 deg, below 45 deg and
+   below the first cut's 42.5 deg. A longer nulling device lifts it but
+   leaves the sampling loop at ss_cold unsettled at 0 uA. Vds1 near 0.1 V
+   raises gds1, which is about I/Vds1, so the amplifier part of the noise
+   rises to 146.0 to 158.5 nA (53.8 to 131.7 nA before) and the floor to
+   15.1 to 15.5 nA (12.1 to 13.9 nA). The Vds1 stack draws 1.18 to 1.28 uA
+   against 1.38 to 1.52 uA for the old reference. TRANSFER_PENDING
+
 4 Reference and comparator
 ==========================
 
