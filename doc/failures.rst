@@ -212,7 +212,15 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    raises gds1, which is about I/Vds1, so the amplifier part of the noise
    rises to 146.0 to 158.5 nA (53.8 to 131.7 nA before) and the floor to
    15.1 to 15.5 nA (12.1 to 13.9 nA). The Vds1 stack draws 1.18 to 1.28 uA
-   against 1.38 to 1.52 uA for the old reference. TRANSFER_PENDING
+   against 1.38 to 1.52 uA for the old reference.
+
+   The transfer bench (``signoff sim review/review.toml transfer --corner
+   C``, schematic, commit a534271) reads 110.8 LSB at ss_cold and 5.87 LSB
+   at ss_hot, against 59.3 and 3.23 LSB for the first cut, so attempt 2
+   closes neither corner. At ss_hot the errors of up to 0.5 uA fall where
+   the references are subtracted, as in note 4.9, and the sampling loop's
+   time constant on C_H has grown from 13.15 to 13.88 ns with the larger
+   M1. Open.
 
 4 Reference and comparator
 ==========================
