@@ -172,7 +172,7 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    J follows M1's own beta. The window at ss_cold is narrow in any case.
    With J at 9.4 uA and 46 uA at full scale, M1 is linear at J only below
    Vds1 of about 0.1 V if its gate is to stay near 0.1 V at full scale.
-   Fix: Vds1 is the drop of a 1.5/1.5 pfet triode whose gate hangs one
+   Tried: Vds1 is the drop of a 1.5/1.5 pfet triode whose gate hangs one
    2/1 pfet diode below its drain. Both carry the one line unit of the old
    reference, so Vds1 follows the diode's overdrive (0.092 to 0.127 V),
    and M1 has a third 5/1 unit. The attempts are below. Margins and
@@ -202,17 +202,17 @@ Each note gives the failure as it was met in a run, its cause and the fix.
                                                                                         bench fails
    =======  ==============================  ==================  =========  ===========  ========================
 
-   Attempt 2 is kept, with XA16 at l = 1.6 um. Its p-copier loops read at
-   least 51.2 deg at ss_cold (71.4 deg in regulation, against 22.3), so
-   the copier_pm figures of 48.99 and 50.24 deg there and at ss_hot are the
-   n-copier's and the p-copier's sensing loops. At ff_cold the p-copier's
-   regulation loop at 0 uA in sampling reads 38.90 deg, below 45 deg and
-   below the first cut's 42.5 deg. A longer nulling device lifts it but
-   leaves the sampling loop at ss_cold unsettled at 0 uA. Vds1 near 0.1 V
-   raises gds1, which is about I/Vds1, so the amplifier part of the noise
-   rises to 146.0 to 158.5 nA (53.8 to 131.7 nA before) and the floor to
-   15.1 to 15.5 nA (12.1 to 13.9 nA). The Vds1 stack draws 1.18 to 1.28 uA
-   against 1.38 to 1.52 uA for the old reference.
+   Attempt 2, with XA16 at l = 1.6 um, is the best of these. Its p-copier
+   loops read at least 51.2 deg at ss_cold (71.4 deg in regulation, against
+   22.3), so the copier_pm figures of 48.99 and 50.24 deg there and at
+   ss_hot are the n-copier's and the p-copier's sensing loops. At ff_cold
+   the p-copier's regulation loop at 0 uA in sampling reads 38.90 deg, below
+   45 deg and below the first cut's 42.5 deg. A longer nulling device lifts
+   it but leaves the sampling loop at ss_cold unsettled at 0 uA. Vds1 near
+   0.1 V raises gds1, which is about I/Vds1, so the amplifier part of the
+   noise rises to 146.0 to 158.5 nA (53.8 to 131.7 nA before) and the floor
+   to 15.1 to 15.5 nA (12.1 to 13.9 nA). The Vds1 stack draws 1.18 to
+   1.28 uA against 1.38 to 1.52 uA for the old reference.
 
    The transfer bench (``signoff sim review/review.toml transfer --corner
    C``, schematic, commit a534271) reads 110.8 LSB at ss_cold and 5.87 LSB
@@ -220,7 +220,14 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    closes neither corner. At ss_hot the errors of up to 0.5 uA fall where
    the references are subtracted, as in note 4.9, and the sampling loop's
    time constant on C_H has grown from 13.15 to 13.88 ns with the larger
-   M1. Open.
+   M1. A copy of the ss_cold run with the p-copier's nodes saved shows D1
+   within 1 mV of its reference at the end of each period, but SUM rising to 1.1 to
+   1.5 V for 10 to 30 ns after many routing changes, with F down to
+   0.063 V at those instants. The cause of the ss_cold errors was not
+   found. Because the transfer row moved the wrong way, the block and the
+   p-copier's parameter set are back at the first cut. The stack stays in
+   make size (TriodeStack), and the resized block is commit a534271.
+   Open.
 
 4 Reference and comparator
 ==========================

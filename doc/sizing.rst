@@ -98,7 +98,7 @@ current, 1.25 uA.
      - pcopier
    * - M1 units (W/L, um)
      - 3 x 7/7 nfet
-     - 3 x 5/1 pfet
+     - 2 x 5/1 pfet
    * - Cascode M2 units
      - 2 x 16/0.5
      - 3 x 4/0.35
@@ -120,8 +120,7 @@ current, 1.25 uA.
    * - Vds1 reference
      - Triode pair 2 x 0.5/14 from a 0.5/14 diode, level shift and follower
        4/0.5, 1 pF on the replica gate
-     - 1.5/1.5 pfet triode under a 2/1 pfet diode, one 10/1 sink for
-       both, 2 pF
+     - 0.42/2.5 pfet with its gate on VSSA, sunk by a 10/1 unit, 2 pF
    * - Capacitance integrated by the sampling loop
      - Cg of M1 plus 0.16 pF (H and its held copy)
      - 1.07 pF (C_H)
@@ -132,8 +131,8 @@ current, 1.25 uA.
 The drain voltages of the J units were read at ss_hot from the operating
 points of the review-headroom deck, with those two nodes added to a copy of
 it that is not kept (n-copier JS at 0.32 V below VDDA, p-copier KX at
-0.27 V). The same copy gave the first p-copier's grounded-gate Vds1
-reference 1.393 uA, against 1.38 uA from the tables.
+0.27 V). The same copy gave the p-copier's Vds1 reference 1.393 uA, against
+1.38 uA from the tables.
 
 3 Sizes
 =======
@@ -168,10 +167,8 @@ against its diode's, read from the tables. J is the units' current at the
 given drain voltage. The n-copier's Vds1 is the drain voltage of its triode
 pair at the diode's gate voltage, because the level shift and the follower
 above it are equal devices at equal currents. The p-copier's Vds1 is the
-drop across its pfet triode, whose gate sits one diode voltage below the
-triode's drain. The triode and the diode carry the current of one sink, and
-Vds1 is solved together with that current, which the sink's drain voltage
-sets between 1.18 and 1.28 uA. M1 carries J plus
+drain voltage of its grounded-gate pfet, solved together with the current of
+its sink, which carries about a tenth more than the line. M1 carries J plus
 the residue r, from 0 to 2 Ir (Ir = 18 uA) in 37 steps, in both copiers. Vgs
 follows from the tables at Vds1, and gm1, gds1 and Cg (Cgg with overlaps)
 are summed over the units.
@@ -205,9 +202,8 @@ part above 1/dt counts twice. The parts are:
 - the Vds1 reference, gds1^2 times the noise at its output: for the
   n-copier the triode node (source unit and pair over the pair's gds), the
   level shift and the follower, and the replica gate filtered by its 1 pF;
-  for the p-copier the triode, the diode (times gm_t over the diode's
-  conductance) and the sink (times one minus that ratio), over the triode's
-  gm + gds, filtered by 2 pF;
+  for the p-copier the pfet and its sink over the pfet's gds, filtered by
+  2 pF;
 - the J units' own channel noise.
 
 The amplifier and its reference reach M1's drain inside the regulation
@@ -440,116 +436,12 @@ floor alone (15.9 to 18.5 nA) is above the budget.
        sum                                    59.3 nA      105.6 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
-5.3 pcopier with the Vds1 stack
--------------------------------
-
-The printout below is of the p-copier with three M1 units and the Vds1
-stack (commit a534271), made by ``make size CELL=pcopier`` from the same
-tables. M1 is linear over the whole range at every corner, with its gate
-at 0.074 V at full scale at ss_cold. Vds1 falls to 0.092 to 0.127 V, and
-since gds1 is about I/Vds1, the amplifier part rises to 146 to 159 nA and
-the floor to 15.1 to 15.5 nA.
-
-::
-
-   pcopier at tt (1.8 V, 27 C)
-     Vds1                          0.107 V
-     J                             9.53 uA
-     M1 current                    9.53 to 45.53 uA
-     gm1                           91.1 to 113.0 uA/V (zero to full scale)
-     gds1/gm1                      0.45 to 3.26
-     Cg                            89 to 111 fF
-     Cg/gm1 (tau)                  0.98 ns at most, limit applies at ss_hot
-     sampling loop time constant   11.74 ns at most
-     Vgs - Vth - Vds1              +11 mV lowest, +337 mV highest
-     M1 gate                       0.663 to 0.337 V
-     alpha = Cs/2Cg                3.82e-03 to 4.57e-03
-     injection, no dummy           +667.7 nA mean, 152.83 nA over the range
-     amplifier input noise         93.4 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 1.25 uA, folding sources 2 x 1.25 uA, Vds1 stack 1.26 uA
-     sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               15.5 nA       19.3 nA
-       amplifier pair and loads              151.8 nA      249.9 nA
-       Vds1 reference                         18.1 nA       29.9 nA
-       J units                                16.5 nA       16.7 nA
-       sum                                   154.6 nA      253.0 nA
-       budget (stretch)                       11.0 nA   (5 nA)
-
-   pcopier at ss_hot (1.62 V, 125 C)
-     Vds1                          0.127 V
-     J                             9.67 uA
-     M1 current                    9.67 to 45.67 uA
-     gm1                           77.1 to 98.6 uA/V (zero to full scale)
-     gds1/gm1                      0.45 to 3.13
-     Cg                            83 to 108 fF
-     Cg/gm1 (tau)                  1.10 ns at most, limit 10 ns: met
-     sampling loop time constant   13.88 ns at most
-     Vgs - Vth - Vds1              +3 mV lowest, +381 mV highest
-     M1 gate                       0.610 to 0.233 V
-     alpha = Cs/2Cg                3.84e-03 to 4.53e-03
-     injection, no dummy           +526.8 nA mean, 149.48 nA over the range
-     amplifier input noise         124.7 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 1.25 uA, folding sources 2 x 1.25 uA, Vds1 stack 1.26 uA
-     sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               15.5 nA       19.3 nA
-       amplifier pair and loads              158.5 nA      260.9 nA
-       Vds1 reference                         16.8 nA       27.7 nA
-       J units                                16.0 nA       16.2 nA
-       sum                                   160.9 nA      263.5 nA
-       budget (stretch)                       11.0 nA   (5 nA)
-
-   pcopier at ff_cold (1.98 V, -40 C)
-     Vds1                          0.093 V
-     J                             9.39 uA
-     M1 current                    9.39 to 45.39 uA
-     gm1                           106.9 to 128.3 uA/V (zero to full scale)
-     gds1/gm1                      0.43 to 3.32
-     Cg                            94 to 112 fF
-     Cg/gm1 (tau)                  0.88 ns at most, limit applies at ss_hot
-     sampling loop time constant   10.01 ns at most
-     Vgs - Vth - Vds1              +15 mV lowest, +299 mV highest
-     M1 gate                       0.762 to 0.478 V
-     alpha = Cs/2Cg                3.80e-03 to 4.46e-03
-     injection, no dummy           +829.8 nA mean, 153.46 nA over the range
-     amplifier input noise         73.3 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 1.25 uA, folding sources 2 x 1.25 uA, Vds1 stack 1.28 uA
-     sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               15.5 nA       19.3 nA
-       amplifier pair and loads              146.7 nA      241.7 nA
-       Vds1 reference                         18.7 nA       31.0 nA
-       J units                                16.3 nA       16.4 nA
-       sum                                   149.6 nA      245.0 nA
-       budget (stretch)                       11.0 nA   (5 nA)
-
-   pcopier at ss_cold (1.62 V, -40 C)
-     Vds1                          0.092 V
-     J                             9.35 uA
-     M1 current                    9.35 to 45.35 uA
-     gm1                           103.3 to 120.3 uA/V (zero to full scale)
-     gds1/gm1                      0.47 to 3.60
-     Cg                            94 to 113 fF
-     Cg/gm1 (tau)                  0.94 ns at most, limit applies at ss_hot
-     sampling loop time constant   10.36 ns at most
-     Vgs - Vth - Vds1              +19 mV lowest, +320 mV highest
-     M1 gate                       0.375 to 0.074 V
-     alpha = Cs/2Cg                3.80e-03 to 4.44e-03
-     injection, no dummy           +674.4 nA mean, 146.17 nA over the range
-     amplifier input noise         73.6 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 1.25 uA, folding sources 2 x 1.25 uA, Vds1 stack 1.18 uA
-     sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               15.1 nA       18.7 nA
-       amplifier pair and loads              146.0 nA      239.3 nA
-       Vds1 reference                         19.0 nA       31.4 nA
-       J units                                15.9 nA       15.9 nA
-       sum                                   148.9 nA      242.6 nA
-       budget (stretch)                       11.0 nA   (5 nA)
-
 6 Comparison with the review runs
 =================================
 
-The table compares the printouts of sections 5.1 and 5.2 with the README's
-review runs, which were made on the same copier netlists (commit 1f5656a),
-and with the hand estimate of the floor in the design review.
+The table compares the printout with the README's review runs, which were
+made on the same copier netlists (commit 1f5656a, unchanged since in
+``spice/``), and with the hand estimate of the floor in the design review.
 
 .. list-table::
    :header-rows: 1

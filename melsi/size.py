@@ -249,7 +249,7 @@ NCOPIER = Copier(
 PCOPIER = Copier(
     cell="pcopier",
     m1_type="pfet",
-    m1_units=3,
+    m1_units=2,
     m1=Shape(5, 1),
     m2_units=3,
     m2=Shape(4, 0.35),
@@ -264,8 +264,8 @@ PCOPIER = Copier(
     bootstrapped=False,
     amplifier=Amplifier(tail_amps=1.25e-6, tail=Shape(10, 1), pair=Shape(4, 0.5), load=Shape(2, 0.5),
                         fold_amps=1.25e-6, fold=Shape(4, 2)),
-    reference=TriodeStack(triode=Shape(1.5, 1.5), diode=Shape(2, 1), sink=Shape(10, 1), filter_farads=2e-12,
-                          line_units=1),
+    reference=GroundedTriode(device=Shape(0.42, 2.5), sink=Shape(10, 1), filter_farads=2e-12,
+                             line_units=1),
     sense_farads=1.07e-12,
     gate_integrates=False,
 )

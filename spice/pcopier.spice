@@ -36,9 +36,8 @@ XBC2 VSSA VC   VSSA VSSA sky130_fd_pr__nfet_01v8 w=10    l=10    ad=2.9    as=2.
 * ----------------------------------------------------------------------------
 * Copying device and regulated cascode
 * ----------------------------------------------------------------------------
-XM1A D1   G    VDDA VDDA sky130_fd_pr__pfet_01v8 w=5     l=1     ad=1.45   as=1.45   pd=10.58  ps=10.58 $ three units keep the gate above 0.07 V at 46 uA, ss_cold
+XM1A D1   G    VDDA VDDA sky130_fd_pr__pfet_01v8 w=5     l=1     ad=1.45   as=1.45   pd=10.58  ps=10.58 $ linear at Vds1, 115 uA/V for the pair at ss_hot
 XM1B D1   G    VDDA VDDA sky130_fd_pr__pfet_01v8 w=5     l=1     ad=1.45   as=1.45   pd=10.58  ps=10.58 $ unit
-XM1C D1   G    VDDA VDDA sky130_fd_pr__pfet_01v8 w=5     l=1     ad=1.45   as=1.45   pd=10.58  ps=10.58 $ unit
 XM2A T    GC   D1   D1   sky130_fd_pr__pfet_01v8 w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ GC stays above 0.18 V at 46 uA, ss_cold
 XM2B T    GC   D1   D1   sky130_fd_pr__pfet_01v8 w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ unit
 XM2C T    GC   D1   D1   sky130_fd_pr__pfet_01v8 w=4     l=0.35  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ unit
@@ -63,14 +62,9 @@ XKC4 T    VC   KX   VSSA sky130_fd_pr__nfet_01v8 w=4     l=1     ad=1.16   as=1.
 * The NMOS pair works at D1 itself and folds into PMOS cascodes, because a
 * level shift under a pair with a PMOS mirror load (two Vgs) does not fit
 * under VDDA - Vds1 at ss_cold.
-* Vds1 is the drop of a triode whose gate hangs one diode below its drain,
-* both on one line unit, so it follows M1's overdrive at J across the
-* corners. A grounded-gate triode spread 0.09 to 0.23 V and let M1 leave
-* the linear region at ss.
-XR1  VR   RG   VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.5   l=1.5   ad=0.435  as=0.435  pd=3.58   ps=3.58  $ Vds1 triode, 0.09 to 0.13 V over the corners
-XR2  RG   RG   VR   VR   sky130_fd_pr__pfet_01v8 w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ diode, well on its source; sets the triode's overdrive
-XR4  RG   IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58 $ NMOS unit
-XRC  VSSA VR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=15    l=15    ad=4.35   as=4.35   pd=30.58  ps=30.58 $ 2 pF, filters the Vds1 stack above 1 to 1.4 MHz
+XR1  VR   VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42  l=2.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ Vds1 reference, 0.09 to 0.23 V over the corners
+XR4  VR   IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58 $ NMOS unit
+XRC  VSSA VR   VSSA VSSA sky130_fd_pr__nfet_01v8 w=15    l=15    ad=4.35   as=4.35   pd=30.58  ps=30.58 $ 2 pF, filters XR1 and XR4 noise above about 0.7 MHz
 
 XA1  N1   D1   TL   VSSA sky130_fd_pr__nfet_01v8 w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ input pair
 XA2  N2   VR   TL   VSSA sky130_fd_pr__nfet_01v8 w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ input pair
