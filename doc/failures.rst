@@ -214,6 +214,36 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    the references on SUM, CP1 does not settle within the 125 ns phase; at
    250 ns the P and Q terms vanish. Open (transfer row).
 
+4.10 Upper comparison level high at cold
+   The levels row read level2 at +0.133 FS at tt, +0.087 at ss_hot, +0.168
+   at ff_cold and +0.224 at ss_cold (3 sigma of 20 samples), against
+   0.125 FS. Two causes were found. The spread of both levels followed the
+   comparator's IBP line, whose w = 2, l = 2 bias mirror units gave it
+   5.5 % of mismatch at 1 sigma (0.034 FS of the upper level), against
+   0.016 FS from the comparator itself. Without mismatch the upper level
+   read +0.011 FS at tt and +0.079 FS at ss_cold, because at ss and -40 C
+   the clamps of X1 and X2 stay off, the level source units sit in triode
+   near VDDA, and their channel charge slows the fall of X2 before the
+   strobe. Attempts, each with the levels bench at one corner without
+   mismatch, and with 20 fixed-seed samples of a DC sweep of the same
+   netlists for the spread:
+
+   =======  ==========================================  ==========================  ============
+   Attempt  Change                                      level2 nominal (tt, ss_hot,  level2 sigma
+                                                        ff_cold, ss_cold), FS        (tt), FS
+   =======  ==========================================  ==========================  ============
+   0        first cut                                   +0.011, -0.014, +0.020,     0.035
+                                                        +0.079
+   1        level sources and master w = 2, l = 1       -0.018, -0.038, +0.001,     0.042
+                                                        -0.048
+   2        attempt 1, and bias units w = 4, l = 4      -0.018, n/r, n/r, -0.043    0.034
+   =======  ==========================================  ==========================  ============
+
+   Attempt 2 is kept. The corner spread of the upper level is a third of
+   what it was, but its spread over mismatch is unchanged, because the
+   smaller source units give back what the bias line gained. Open: the
+   source units need more area without their triode charge on X2.
+
 5 Layout
 ========
 

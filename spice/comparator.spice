@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------------
 
 XNB    IBN  IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ V_IO diode
-XPM    IBP  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ level master, one unit
+XPM    IBP  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ level master, one unit
 
 * splitter gate, V_IO plus one Vgs of a splitter unit at 1.25 uA
-XPV    VBC  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 1.25 uA
+XPV    VBC  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 1.25 uA
 XNVT   VBC  VBC  VBL  VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ replica of a splitter unit
 XNVB   VBL  VBL  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ replica of the V_IO diode
 
@@ -63,18 +63,21 @@ XG3e   VDDA VBC  CMP  VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 * ----------------------------------------------------------------------------
 * Level sources, enabled by CEN
 * ----------------------------------------------------------------------------
+* The source units are short. Where X1 or X2 waits near VDDA (ss, -40 C) the
+* units sit in triode, and at w = 4, l = 2 their channel charge slowed the
+* node's fall enough to lift the upper level by 2.8 uA.
 
-XS1a   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ six units, 7.5 uA
-XS1b   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS1c   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS1d   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS1e   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS1f   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS2a   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ five units, 6.25 uA
-XS2b   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS2c   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS2d   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
-XS2e   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ same unit as the line above
+XS1a   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ six units, 7.5 uA
+XS1b   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS1c   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS1d   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS1e   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS1f   S1   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS2a   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ five units, 6.25 uA
+XS2b   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS2c   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS2d   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
+XS2e   S2   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ same unit as the line above
 
 * The decision nodes would otherwise rise to VDDA between comparisons and
 * need most of PH2 to come back with a small imbalance. A pfet from each
