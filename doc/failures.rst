@@ -228,16 +228,15 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    mismatch, and with 20 fixed-seed samples of a DC sweep of the same
    netlists for the spread:
 
-   =======  ==========================================  ==========================  ============
-   Attempt  Change                                      level2 nominal (tt, ss_hot,  level2 sigma
-                                                        ff_cold, ss_cold), FS        (tt), FS
-   =======  ==========================================  ==========================  ============
-   0        first cut                                   +0.011, -0.014, +0.020,     0.035
-                                                        +0.079
-   1        level sources and master w = 2, l = 1       -0.018, -0.038, +0.001,     0.042
-                                                        -0.048
-   2        attempt 1, and bias units w = 4, l = 4      -0.018, n/r, n/r, -0.043    0.034
-   =======  ==========================================  ==========================  ============
+   =======  ======================================  ==============================  ========
+   Attempt  Change                                  level2 without mismatch at tt,  sigma at
+                                                    ss_hot, ff_cold, ss_cold (FS)   tt (FS)
+   =======  ======================================  ==============================  ========
+   0        first cut                               +0.011, -0.014, +0.020, +0.079  0.035
+   1        level sources and master w = 2, l = 1   -0.018, -0.038, +0.001, -0.048  0.042
+   2        attempt 1, and bias units w = 4, l = 4  -0.018, not run, not run,       0.034
+                                                    -0.043
+   =======  ======================================  ==============================  ========
 
    Attempt 2 is kept. The corner spread of the upper level is a third of
    what it was, but its spread over mismatch is unchanged, because the
