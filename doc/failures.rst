@@ -240,8 +240,21 @@ Each note gives the failure as it was met in a run, its cause and the fix.
 
    Attempt 2 is kept. The corner spread of the upper level is a third of
    what it was, but its spread over mismatch is unchanged, because the
-   smaller source units give back what the bias line gained. Open: the
-   source units need more area without their triode charge on X2.
+   smaller source units give back what the bias line gained. With
+   ``signoff sim signoff/melsi.toml levels --corner CORNER`` (20 samples)
+   the levels read as follows. ss_hot and ff_cold were not run again.
+
+   ========  ===================  ===================
+   Corner    level1 (FS)          level2 (FS)
+   ========  ===================  ===================
+   tt        -0.064 to +0.072     -0.106 to +0.091
+   ss_cold   -0.091 to +0.055     -0.136 to +0.080
+   ========  ===================  ===================
+
+   The whole-converter bench at tt (``signoff sim review/review.toml adc_dc
+   --corner tt``) read 0.33 LSB of code error and 0.4005 mW. Open: level2
+   at ss_cold, where the source units need more area without their triode
+   charge on X2.
 
 5 Layout
 ========
