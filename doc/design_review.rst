@@ -259,3 +259,46 @@ sections of the plan.
        aimed at a row that passes on the clean design; the rule stands in
        the pending list with the model.
      - the model's planted fault, not built yet
+
+4 Crossings of the ranges
+=========================
+
+Each block's shortest bench was run once on the schematic at the crossings
+of the ranges, outside CI, with ``make bench-review BENCH=name
+CORNER=corner`` at commit 28f85c4. Slow and cold is the specification's
+ss_cold. The crossings are fast and hot at 1.62 V (ff_hot_low), slow and
+hot with low resistance and capacitance (ss_hot_rclow), and fast and cold
+with high resistance and capacitance (ff_cold_rchigh). The levels bench ran
+without mismatch. No block stopped working, so no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (blocks)
+     - Figure
+     - ff_hot_low
+     - ss_hot_rclow
+     - ff_cold_rchigh
+   * - loops (copiers, reference, conveyor)
+     - copier_pm (deg)
+     - 51.0
+     - 45.7
+     - 51.7
+   * - loops
+     - conveyor_pm (deg)
+     - 56.0
+     - 56.3
+     - 56.1
+   * - refdroop (reference)
+     - ref_variation (LSB)
+     - 0.173
+     - 0.146
+     - 0.072
+   * - levels (comparator)
+     - level1, level2 (FS)
+     - -0.012, -0.033
+     - -0.017, -0.038
+     - +0.012, -0.004
+
+The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
+0.7 deg above the row's limit.

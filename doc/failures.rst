@@ -404,3 +404,10 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    drawn core (``signoff sim signoff/melsi.toml adc_dc --corner tt``,
    commit 1cba047), against 0.40 LSB on the schematic (commit 188c3c3).
 
+   The p-copier's F carries 44 fF of wiring and G only 5 fF, so the split of
+   the switch charge was suspected first (note 5.3). With XCF at 3 x 3 um
+   and at 2 x 2 um in place of 4.8 x 4.8 um the same zout run at 27 C read
+   -0.194, -18.241 and -36.280 uA, and -0.193, -18.240 and -36.282 uA,
+   against -0.193, -18.236 and -36.270 uA. F is held by the follower, so
+   its capacitance does not set the split, and XCF was left as it is.
+

@@ -16,7 +16,7 @@ together.
 .. image:: core_layout.png
    :width: 100%
 
-The picture shows the core as drawn at commit 49882f7 (from left to right
+The picture shows the core as drawn at commit 28f85c4 (from left to right
 CN1, CN2, CP1 and the routing switches). It is made by
 ``make doc/core_layout.png``, which runs the script with ``--png`` and
 KLayout's Python module and the PDK's layer properties.
@@ -99,10 +99,10 @@ where the core's nets are joined. The core's ports are labelled on met4.
 4 Results
 =========
 
-The figures below come from ``make layout`` and
-``signoff run signoff/copiers.toml --only drc,lvs,pex`` at commit 49882f7.
-The device counts give the netlist's elements and the devices that Magic
-extracts (one a finger, with the M1 dummies).
+The figures below come from ``make layout`` and ``signoff run
+signoff/copiers.toml`` in the full run of the README (commit 28f85c4). The
+device counts give the netlist's elements and the devices that Magic
+extracts (one a finger, with the M1 dummies, MIM capacitors apart).
 
 .. list-table::
    :header-rows: 1
@@ -115,28 +115,28 @@ extracts (one a finger, with the M1 dummies).
      - DRC
      - LVS
    * - ncopier
-     - 89.08 x 101.73
-     - 9057
-     - 82, 107
-     - 760.2
+     - 121.32 x 82.59
+     - 9954
+     - 82, 101
+     - 809.8
      - clean
      - match
    * - pcopier
-     - 93.72 x 132.36
-     - 12397
-     - 77, 128
-     - 974.9
+     - 97.32 x 140.16
+     - 13542
+     - 77, 123
+     - 976.4
      - clean
      - match
    * - routing
-     - 16.60 x 19.66
-     - 323
-     - 4, 8
-     - 32.7
+     - 17.80 x 17.42
+     - 296
+     - 4
+     -
      - clean
      - match
    * - core
-     - 306.44 x 140.27
+     - 375.01 x 148.01
      - not checked
      -
      -
@@ -144,64 +144,48 @@ extracts (one a finger, with the M1 dummies).
      -
 
 The extracted capacitance of the nets around the memory switch is given in
-the next table. It is read from the extracted netlists of the same run. The
-couplings of G to its switched lines come out nearly equal.
+the next table, read from the extracted netlists of the same run (the zout
+bench at tt). The couplings of G to its switched lines come out equal.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - n-copier total (fF)
-     - n-copier couplings (fF)
-     - p-copier total (fF)
-     - p-copier couplings (fF)
-   * - G
-     - 46.3
-     - VSSA 39.7, GSD 1.6, GSM 1.3, D 1.4
-     - 50.0
-     - VSSA 42.4, SMPB 1.5, SMP 1.3
-   * - GSM
-     - 17.4
-     - H 5.2, VSSA 5.1
-     -
-     -
-   * - GSD
-     - 20.1
-     - VSSA 7.1, CBM 2.3, CTD 2.3
-     -
-     -
+     - Total (fF)
+     - Largest couplings (fF)
+   * - n-copier G
+     - 19.3
+     - VSSA 17.3, D 1.1, GSM 0.29, GSD 0.29
+   * - n-copier GSM
+     - 15.3
+     - VSSA 4.3, H 3.4, SMPB 2.7, VDDD 2.0
+   * - n-copier GSD
+     - 11.2
+     - VSSA 3.2, VDDD 2.1, H 1.9, SMP 1.1
+   * - p-copier G
+     - 5.2
+     - VSSA 2.9, VDDA 1.1, F 0.41, SMPB 0.30, SMP 0.29
+   * - p-copier F
+     - 44.0
+     - VSSA 39.3, H 1.9, VN2 1.2
 
-The output impedance bench was run once on the extracted copiers and once
-on the schematic, at tt with the row's 125 C (``signoff sim
-signoff/melsi.toml zout --corner tt``, with ``--schematic`` for the second,
-at commit 49882f7). The table gives the figures.
+The output impedance and the held currents of the same run at tt, with the
+row's 125 C, are given below. The schematic read 3.6 to 4.2 MOhm in the first cut, so the
+row is open on the circuit (failure note 5.4).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Extracted
-     - Schematic
-   * - zout_mohm (smallest)
-     - 2.482
-     - 4.005
    * - zout_ncopier_mohm
-     - 2.482
-     - 4.005
+     - 4.262
    * - zout_pcopier_mohm
-     - 4.058
-     - 23.407
+     - 21.639
    * - n-copier held current at 0, 18 and 36 uA (uA)
-     - -0.276, 17.818, 35.910
-     - -0.076, 17.929, 35.933
+     - -0.244, 17.815, 35.858
    * - p-copier held current at 0, 18 and 36 uA (uA)
-     - 0.049, -18.295, -36.519
-     - -0.032, -18.024, -36.015
-
-Both miss the specification's 30 MOhm, which is open on the schematic as
-well. The extracted p-copier holds 0.5 uA more at 36 uA than its schematic.
-Its node F carries 48.6 fF of wiring against the 46 fF of XCF, which sets
-the split of the switch charge.
+     - -0.042, -18.054, -36.100
 
 5 Limits
 ========

@@ -1,0 +1,156 @@
+=====================
+MELSI noise and power
+=====================
+
+1 Noise of one copy
+===================
+
+The sampled noise of one copy is estimated by the noise bench of the
+converter's configuration (``make bench BENCH=noise CORNER=corner``, about
+15 s a corner). Each copier is solved in its sampling configuration with its
+drawn layout extracted. The noise on the stored gate is taken device by
+device from .noise and turned into a current by the gain from the terminal
+to the gate. Noise that acts alike while the copier samples and while it
+holds (M1, J, the regulation amplifier with its Vds1 reference, and the bias
+lines) is weighted by 4 sin^2(pi f dt), with dt the 250 ns from one sampling
+instant to the next stage's. The memory switch and its dummy count once.
+Each figure is the rms over the residue range, 0 to 36 uA. Because .noise is
+a continuous-time analysis, every figure is an estimate.
+
+The budget of Section 5.2 of the architecture is 11 nA a copy and 3 nA for
+the conveyor, referred to IIN. The floor that M1's own channel noise sets at
+these operating points is the M1 column.
+
+The next table gives the parts of the full run of the README (commit
+28f85c4). All figures are in nA rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copier, corner
+     - Amplifier and Vds1 reference
+     - Bias lines
+     - J
+     - M1
+     - Switch
+     - Copy
+     - Copy at full scale
+   * - n-copier, tt
+     - 145.2
+     - 25.4
+     - 15.9
+     - 21.3
+     - 3.0
+     - 149.8
+     - 232.6
+   * - n-copier, ss_hot
+     - 124.4
+     - 24.4
+     - 14.9
+     - 20.1
+     - 2.9
+     - 129.2
+     - 196.6
+   * - n-copier, ff_cold
+     - 167.3
+     - 25.5
+     - 16.9
+     - 22.9
+     - 3.1
+     - 171.7
+     - 267.4
+   * - n-copier, ss_cold
+     - 151.4
+     - 23.5
+     - 16.9
+     - 23.4
+     - 3.4
+     - 156.0
+     - 246.9
+   * - p-copier, tt
+     - 126.5
+     - 21.0
+     - 15.7
+     - 14.4
+     - 16.5
+     - 131.1
+     - 197.5
+   * - p-copier, ss_hot
+     - 95.3
+     - 21.5
+     - 17.0
+     - 15.3
+     - 24.4
+     - 103.2
+     - 144.8
+   * - p-copier, ff_cold
+     - 161.6
+     - 21.6
+     - 13.7
+     - 14.0
+     - 11.4
+     - 164.6
+     - 246.6
+   * - p-copier, ss_cold
+     - 87.0
+     - 21.1
+     - 16.2
+     - 14.6
+     - 23.9
+     - 95.2
+     - 127.7
+
+The conveyor adds 4.36, 4.07, 4.64 and 4.43 nA referred to IIN at tt,
+ss_hot, ff_cold and ss_cold (5.33, 4.86, 5.69 and 5.27 nA at 10 uA).
+
+The regulation amplifiers and their Vds1 references dominate every copy,
+9 to 15 times the budget. M1 alone already sits at 14 to 23 nA, above the
+11 nA budget, as finding R16 of the design review predicted. The SNDR that
+these parts imply, with the copies weighted through the cycles as in
+Section 5.2 and the conveyor, quantisation and distortion added, is 31.7,
+33.3, 30.2 and 32.3 dB at tt, ss_hot, ff_cold and ss_cold, against the
+52 dB row. The rows noise_ncopier, noise_pcopier and noise_conveyor stand
+in the pending list with these figures.
+
+The weighting was checked once on the two largest sources of the n-copier
+at tt (``make bench-review BENCH=review_weighting CORNER=tt``, commit
+e1993db, schematic first cut). A transient with those two sources as noise
+generators gave 116 nA against 93.7 nA from the weighted estimate (66.2 nA
+counted once), a ratio of 1.24. The weighted estimate is therefore on the
+low side by about a quarter.
+
+2 Power
+=======
+
+The supply current of each block was taken from VDDA over one conversion by
+``make bench-review BENCH=review_power CORNER=tt`` on the schematic at
+commit 28f85c4, with IIN = 9.31 uA. The row's own figure is that of adc_dc
+with the copiers extracted, 0.4022 mW in the full run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (uA)
+     - Power (mW)
+   * - bias
+     - 13.9
+     - 0.025
+   * - conveyor
+     - 17.7
+     - 0.032
+   * - copier core (CN1, CN2, CP1)
+     - 109.3
+     - 0.197
+   * - reference
+     - 67.5
+     - 0.121
+   * - comparator
+     - 14.8
+     - 0.027
+   * - total
+     - 223.2
+     - 0.4018
+
+The reference is the largest block after the core, and no attempt has yet
+been made on its current. The row misses by 2.2 uA.

@@ -41,52 +41,69 @@ doc/.
 
 ## 2 Results
 
-The table gives every row of the specification with the run that made its figure. "Schematic"
-means the transistor netlist with estimated wire loads; no block is drawn yet, so no figure
-comes from an extracted layout, and the model is not built yet. Rows that are not met stand in
-signoff/pending with their figure.
+The table gives every row of the specification with the run that made its figure. The full run
+is `make signoff` at commit 28f85c4 (2026-12-22), which runs signoff/copiers.toml and then
+signoff/melsi.toml: 37 minutes of wall time and 178 CPU minutes on 8 cores, with other work on
+the machine. It ended in SIGNOFF FAIL for both configurations before this pending list was
+written; every row that fails stands in signoff/pending. "Extracted" means that the copier core
+(CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the other
+blocks from their netlists; "schematic" means every block from its netlist. Figures in bold
+miss their limit. The model, the control's bench and the flow are not built yet.
 
-The full run is `signoff run signoff/melsi.toml` at commit 1f5656a (2026-12-22), 27 minutes of
-wall time and 202 CPU minutes on 8 cores; it ended in SIGNOFF FAIL before signoff/pending was
-written, with 4 of 18 rows met and the planted fault caught. Figures in bold miss their limit.
+| Row | Limit | Figure | Corner | Source | Run | Verdict |
+|---|---|---|---|---|---|---|
+| dc_codes_tt | at most 2 LSB | **6.21** LSB | tt | extracted | full run | missed |
+| dc_codes | at most 2 LSB | **6.21**, **3.99**, 1.93, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
+| power | at most 0.4 mW | **0.4022** mW | tt | extracted | full run | missed |
+| dc_codes_500k (stretch) | at most 2 LSB | 64.9 LSB | tt, 16 MHz | extracted | full run | missed |
+| transfer | at most 0.5 LSB | **6.13**, **14.7**, **3.78**, **584** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
+| zout | at least 30 MOhm | **4.26**, **4.45**, **3.84**, **4.45** MOhm | each corner at 125 C | extracted | full run | missed |
+| zout_drawn | at least 30 MOhm | **4.26**, **4.45**, **3.84**, **4.45** MOhm | each corner at 125 C | extracted | full run (copiers) | missed |
+| drc, lvs (copier core) | clean, match | clean, match | | drawn | full run (copiers) | met |
+| copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
+| conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | full run | met |
+| level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | full run | met |
+| level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | full run | missed |
+| reference | at most 0.25 LSB | 0.159, 0.146, 0.188, 0.146 LSB | each corner at 125 C | schematic | full run | met |
+| noise_ncopier (own) | at most 11 nA | **149.8**, **129.2**, **171.7**, **156.0** nA | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
+| noise_pcopier (own) | at most 11 nA | **131.1**, **103.2**, **164.6**, **95.2** nA | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
+| noise_conveyor (own) | at most 3 nA | **4.36**, **4.07**, **4.64**, **4.43** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | full run | missed |
+| sndr, sndr_55 (stretch) | at least 52 dB, 55 dB | not built | | model | | open |
+| agreement | at most 1 LSB | not built | | model | | open |
+| logic_bench, logic_checks, logic_reset | 0 failures, 100 checks, 0 unknowns | not built | | | | open |
+| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 violations | not built | | | | open |
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| dc_codes_tt | at most 2 LSB | 0.67 LSB | tt | schematic | full run |
-| dc_codes | at most 2 LSB | 0.67, 1.90, 0.50, **26.6** LSB | tt, ss_hot, ff_cold, ss_cold | schematic | full run |
-| power | at most 0.4 mW | **0.405 mW** | tt | schematic | full run |
-| dc_codes_500k (stretch) | at most 2 LSB | 102.5 LSB | tt, 16 MHz | schematic | full run |
-| transfer | at most 0.5 LSB | 0.44, **3.23**, 0.28, **59.3** LSB | tt, ss_hot, ff_cold, ss_cold | schematic | full run |
-| zout | at least 30 MOhm | **3.98, 4.21, 3.62, 4.21** MOhm | each corner at 125 C | schematic | full run |
-| copier_pm | at least 45 deg | 51.7, 51.8, **42.5**, **22.3** deg | tt, ss_hot, ff_cold, ss_cold | schematic | full run |
-| conveyor_pm | at least 45 deg | 56.5, 56.6, 56.1, 57.8 deg | tt, ss_hot, ff_cold, ss_cold | schematic | full run |
-| level1 | within 0.125 FS at 3 sigma | -0.046..+0.090, -0.050..+0.060, -0.046..+0.110, -0.040..+0.110 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | full run |
-| level2 | within 0.125 FS at 3 sigma | -0.077..**+0.133**, -0.081..+0.087, -0.080..**+0.168**, -0.025..**+0.224** FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | full run |
-| reference | at most 0.25 LSB | 0.165, 0.143, 0.209, 0.143 LSB | each corner at 125 C | schematic | full run |
-| sndr, sndr_55 (stretch) | at least 52 dB, 55 dB | not built | | model | |
-| agreement | at most 1 LSB | not built | | model | |
-| logic_bench, logic_checks, logic_reset | 0 failures, 100 checks, 0 unknowns | not built | | | |
-| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 violations | not built | | | |
+Both planted faults were caught in the full run: the grounded conveyor compensation by the
+converter's configuration, and the dummy's gate on the switch line by LVS of the copiers.
+
+On the schematic the converter does better at typical, and the gap is the drawn copiers'
+signal-dependent held current (doc/failures.rst, note 5.6). The next table gives those runs, each
+one bench at one corner.
+
+| Figure | Corner | Source | Run |
+|---|---|---|---|
+| dc_codes 0.48 LSB (0.4007 mW) | tt | schematic | `make bench-review BENCH=adc_dc CORNER=tt`, commit 28f85c4 |
+| transfer 0.84 LSB | tt | schematic | `make bench-review BENCH=transfer CORNER=tt`, commit 1cba047 |
+| power 0.4018 mW (223.2 uA) | tt | schematic | `make bench-review BENCH=review_power CORNER=tt`, commit 28f85c4 |
+
+The noise and power table, with each part per copier and the SNDR that the parts imply, is in
+doc/noise.rst. The crossings of the ranges are recorded in doc/design_review.rst, Section 4.
 
 ## 3 Review runs
 
-The design review's own runs are make targets. Each figure below comes from that target, run on
-the schematic of commit 1f5656a (the circuits of the full run), except the CPU time, which is
-from an earlier run as noted. ngspice's .noise is a continuous-time analysis, so the
-noise figures are estimates of the sampled noise of one copy, inside the cell, not sampled
-figures.
+The design review's own runs are make targets, run on the schematic of commit 1f5656a (the first
+cut), except where a later commit is named. They are kept as the runs that located the first
+cut's faults; the copiers have changed since.
 
 | Run | Corner | Figure |
 |---|---|---|
-| make review-noise | ss_hot | n-copier 154 nA rms (M1, switch and J 22.7; amplifier and Vds1 reference 147; rest 39.7); p-copier 109 nA (39.3; 85.4; 55.9) |
-| make review-noise | ss_cold | n-copier 190 nA rms (26.1; 184; 38.7); p-copier 99.6 nA (39.4; 75.2; 51.9) |
 | make review-headroom | ss_cold | smallest Vgs - Vth - Vds of M1: n-copier +25 mV, p-copier -59 mV (out of the linear region) |
 | make review-headroom | ss_hot | M1: n-copier +80 mV, p-copier -73 mV; p-copier's H cascode -3 mV; n-copier's J cascode +40 mV |
 | make review-headroom | tt | M1: n-copier +55 mV, p-copier +10 mV |
 | make review-switch | ss_cold | bootstrapped switch Ron 1.65 to 1.97 kOhm over 0.6 to 1.4 V; charge into the gate 0.075 to 0.088 fC |
 | make review-switch | ff_cold | Ron 0.88 to 0.95 kOhm; charge -0.082 to +0.011 fC |
 | make review-rails | ss_cold | closest amplifier output to a rail: the p-copier's F at 99 mV (the rule is 100 mV); the n-copier's Vds1 reference sits at 133 mV by design |
-| make review-cputime | ss_hot | adc_dc: 1459 s of CPU for its 8 MHz run and the 16 MHz point together, 757 s of wall time (run before the Vds1 follower change) |
+| make bench-review BENCH=review_weighting CORNER=tt | tt | the 4 sin^2 weighting against a transient of the two largest n-copier sources: 93.7 nA estimated, 116 nA simulated (commit e1993db) |
 
 In holding, the n-copier's sensing device reads -35 to -69 mV of headroom; that is intended,
 because a switch joins its drain to the terminal while the copier holds.
@@ -96,16 +113,44 @@ because a switch joins its drain to the terminal while the copier holds.
 Two commands cover normal work:
 
     make sim     # converts the eight DC levels at typical and prints the codes
-    make test    # what CI runs: pytest, then signoff run signoff/melsi.toml, then signoff/pending
+    make test    # what CI runs: pytest, make signoff (both configurations), then signoff/pending
 
-`make bench BENCH=name CORNER=corner` runs one bench at one corner. The review's own runs are
-`make review-headroom`, `review-switch`, `review-rails`, `review-noise` and `review-cputime`.
+| Command | What it does |
+|---|---|
+| `make bench BENCH=name CORNER=corner` | one bench of signoff/melsi.toml at one corner, copiers extracted |
+| `make bench-review BENCH=name CORNER=corner` | one bench of review/review.toml, every block from its netlist, also at the crossing corners |
+| `make layout` | draws the copier core into build/layout/ with gdstk (under a second) |
+| `make doc/core_layout.png` | the picture of the core in doc/ |
+| `make tables CORNERS=all` | gm/ID, fT, Cgs and switch charge tables of both devices at every corner |
+| `make size CELL=ncopier` | sizes a copier from the tables and prints Cg/gm, the linear-region margin, the noise with its floor, and alpha at each corner |
+| `make signoff` | signoff run of signoff/copiers.toml, then of signoff/melsi.toml |
+| `make review-headroom`, `review-switch`, `review-rails`, `review-noise`, `review-cputime` | the design review's runs |
 
 The project needs these tools: `signoff`, the sign-off tool that judges every row (`signoff
 help`); ngspice 45 with the Icarus Verilog co-simulation bridge (d_cosim, ivlng); Icarus Verilog;
-Python 3 with NumPy and pytest; GNU make; and the sky130A PDK under $PDK_ROOT. The tool is the
-project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. A run that ends in
-SIGNOFF OPEN has failures that all stand in signoff/pending.
+Magic, netgen and KLayout for DRC, LVS and extraction of the drawn core; Python 3 with NumPy,
+gdstk and pytest; GNU make; and the sky130A PDK under $PDK_ROOT. The tool is the project's
+sign-off: only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF
+OPEN has failures that all stand in signoff/pending.
+
+## 5 CI
+
+.ci/run installs make and the Python packages, checks that every tool above is present, and runs
+`make test`. Every bench of a configuration runs at once on 8 cores. CI_TIME_PLACEHOLDER
+
+The longest run of each bench in the full run and in an earlier full run at commit 6920855, both
+with every bench running at once, is given below. Each bench's time-out in signoff/melsi.toml is
+at least twice that figure.
+
+| Bench | Runs | Longest run (min) | Time-out (min) |
+|---|---|---|---|
+| adc_dc | 5 (four corners, and 16 MHz at tt) | 15.6 | 35 |
+| transfer | 4 | 18.3 | 40 |
+| loops | 4 | 3.8 | 10 |
+| zout | 4 (and 4 in copiers) | 3.5 | 8 |
+| levels | 80 (20 samples a corner) | 2.5 | 6 |
+| refdroop | 4 | 2.5 | 6 |
+| noise | 4 | 0.25 | 2 |
 
 ## 5 Files
 
@@ -115,5 +160,7 @@ SIGNOFF OPEN has failures that all stand in signoff/pending.
 | rtl/ | melsi_control.sv, the conversion control |
 | benches/ | the ngspice decks of every row, the control's co-simulation wrapper, the review runs |
 | melsi/ | measurement code (decoding, fits, post scripts), with tests in tests/ |
-| signoff/ | melsi.toml, the locked limits and the pending list |
-| doc/ | the design review table and the design failure notes |
+| layout/ | copiers.py, which draws the copier core with gdstk, and its netlist reader |
+| signoff/ | melsi.toml (the converter), copiers.toml (the drawn copier core), the locked limits and the pending list |
+| review/ | review.toml, the design review's runs and the crossing corners, outside CI |
+| doc/ | the design review table, the failure notes, the sizing, layout, and noise and power documents, and the core's picture |
