@@ -136,7 +136,8 @@ OPEN has failures that all stand in signoff/pending.
 ## 5 CI
 
 .ci/run installs make and the Python packages, checks that every tool above is present, and runs
-`make test`. Every bench of a configuration runs at once on 8 cores. CI_TIME_PLACEHOLDER
+`make test`. Every bench of a configuration runs at once on 8 cores. The last CI run on record, on the commits up to 188c3c3, took
+1290 s (21.5 minutes) of wall time and failed on rows that were not yet in the pending list.
 
 The longest run of each bench in the full run and in an earlier full run at commit 6920855, both
 with every bench running at once, is given below. Each bench's time-out in signoff/melsi.toml is
