@@ -168,24 +168,11 @@ def test_amplifier_nodes_and_switch_lines_are_not_quiet():
         assert net not in roles.quiet
 
 
-MIRRORS = """\
-.subckt mirrors VDD VSS IB IN
-XB    IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
-XP    VP   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
-XPD   VP   VP   VQ   VDD  sky130_fd_pr__pfet_01v8 w=1 l=1
-XSD   VQ   VQ   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=1
-XA1   N1   IN   TL   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
-XA3   TL   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=1
-XC    NL   VP   N1   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5
-XL    NL   NL   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
-.ends mirrors
-"""
+MIRRORS = ROOT / "tests" / "cases" / "layout_mirrors.spice"
 
 
-def test_diode_fed_from_a_bias_line_is_quiet_and_an_amplifier_load_is_not(tmp_path):
-    path = tmp_path / "mirrors.spice"
-    path.write_text(MIRRORS)
-    roles = copiers.Roles(read(path, "mirrors"))
+def test_diode_fed_from_a_bias_line_is_quiet_and_an_amplifier_load_is_not():
+    roles = copiers.Roles(read(MIRRORS, "mirrors"))
     # IB on the port, VP fed from IB, VQ under the stacked diode on VP; the mirror
     # load NL is fed by a cascode from the amplifier node N1
     assert {"IB", "VP", "VQ"} <= roles.quiet
@@ -257,31 +244,11 @@ def test_quiet_block_gets_a_shield_plane_and_a_bare_block_none():
 # Capacitors and signal spines
 # ----------------------------------------------------------------------------
 
-SPLIT = """\
-.subckt split VDD VSS IB IN OUT
-* ----------------------------------------------------------------------------
-* Amplifier
-* ----------------------------------------------------------------------------
-XA1   N1   IN   TL   VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.5
-XA2   OUT  VR   TL   VSS  sky130_fd_pr__nfet_01v8 w=4  l=0.5
-XRC   VSS  VR   VSS  VSS  sky130_fd_pr__nfet_01v8 w=15 l=15
-XA3   TL   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
-XA4   N1   N1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2
-XA5   OUT  N1   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2
-XB    IB   IB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
-XR    VR   IB   VDD  VDD  sky130_fd_pr__pfet_01v8 w=4  l=2
-* ----------------------------------------------------------------------------
-* Output
-* ----------------------------------------------------------------------------
-XO    OUT  IN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=96 l=1
-.ends split
-"""
+SPLIT = ROOT / "tests" / "cases" / "layout_split.spice"
 
 
-def test_capacitor_goes_last_where_that_keeps_its_section_in_one_row(tmp_path):
-    path = tmp_path / "split.spice"
-    path.write_text(SPLIT)
-    block = read(path, "split")
+def test_capacitor_goes_last_where_that_keeps_its_section_in_one_row():
+    block = read(SPLIT, "split")
     rows = copiers.rows_of(block, copiers.Roles(block).quiet)
     where = {name: index for index, row in enumerate(rows) for b in row for name in b.devices}
     amplifier = ["XA1", "XA2", "XA3", "XA4", "XA5", "XB", "XR"]
@@ -291,7 +258,7 @@ def test_capacitor_goes_last_where_that_keeps_its_section_in_one_row(tmp_path):
 
 def test_without_the_split_a_capacitor_keeps_its_netlist_place(tmp_path):
     path = tmp_path / "split.spice"
-    path.write_text(SPLIT.replace("w=96 l=1", "w=8 l=1").replace("w=15 l=15", "w=4 l=4"))
+    path.write_text(SPLIT.read_text().replace("w=96 l=1", "w=8 l=1").replace("w=15 l=15", "w=4 l=4"))
     block = read(path, "split")
     rows = copiers.rows_of(block, copiers.Roles(block).quiet)
     names = next(b.devices for b in rows[0] if "XRC" in b.devices)
