@@ -240,18 +240,11 @@ def test_break_moves_every_matching_gate():
     assert any(line.startswith("C1 GATE VSS") for line in text)
 
 
-EXTRACTED = textwrap.dedent("""\
-    * a copier's M1 as extraction gives it: fingers with drain and source in either order
-    .subckt m1 D T VSS
-    X1 D GC T VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-    X2 T GC D VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5
-    X3 GC Z VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
-    .ends m1
-    """)
+EXTRACTED = Path(__file__).parent / "cases" / "loops_fingers.spice"
 
 
 def test_break_takes_fingers_in_either_orientation():
-    cell = netlist.read_cells(EXTRACTED)["m1"]
+    cell = netlist.read_cells(EXTRACTED.read_text())["m1"]
     made = netlist.variant(cell, "m1_loop", probe=netlist.Break("nfet", gate="GC", drain="D", source="T"))
     assert sorted(made.broken) == ["X1", "X2"]
     with pytest.raises(netlist.NetlistError):
