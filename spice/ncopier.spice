@@ -17,9 +17,16 @@ XCGR   IBN  IBN  VIO  VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 
 * J cascode gate
 XPCD   PC   PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98     $ Vsg 0.2 to 0.3 V above the cascode's
-XPCN   PC   VIO  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1.25 uA, copy of the V_IO diode
+XPCN   PC   VIOF VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1.25 uA, copy of the V_IO diode
 XCPC   VDDA PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, holds PC against the swing of H
 XCBP   VDDA IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, holds the J gates against kicks
+
+* Every step of T kicks the sensing units' gate charge through the V_IO
+* diode, and a copy of that current on PC moves J while the copier holds.
+* The copy is therefore taken from V_IO through a microsecond filter.
+XPF1   VIO  VDDA VIOM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 MOhm with the next
+XPF2   VIOM VDDA VIOF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ series unit
+XCVF   VDDA VIOF VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, inverted from V_IO to VDDA
 
 * Vds1 reference
 * A triode replica biased from a saturated diode of the same shape gives
@@ -33,6 +40,7 @@ XRS    VRX  VRX  VRT  VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XRA    VRT  VRG  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ triode pair, twice the diode
 XRB    VRT  VRG  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ triode pair, twice the diode
 XCRG   VSSA VRG  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, holds the replica gate
+XCRX   VSSA VRX  VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, filters the replica and level shift
 
 * Vds1 buffer
 * The amplifier's pair kicks its reference input through Cgs at every step
@@ -96,17 +104,23 @@ XM1C   D    G    VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14
 XM2A   T    GC   D    VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ two units, Vgs low enough for the pair at 125 C
 XM2B   T    GC   D    VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ unit
 
-* Regulation amplifier, PMOS input at Vds1
+* Regulation amplifier, PMOS pair folded into NMOS cascodes
+* The pair's drains fold into a low-voltage cascode mirror, so the gain is
+* set by two cascoded outputs and the output still reaches GC at ss_cold.
 XAT1   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT2   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT3   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT4   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
-XAT5   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
-XAT6   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
-XA1    AX   VREF AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lifts AS above GC at 125 C, small Cgs
-XA2    GC   D    AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair
-XA3    AX   AX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ short, keeps the mirror pole high
-XA4    GC   AX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ mirror load
+XA1    FX   VREF AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lifts AS above GC at 125 C, small Cgs
+XA2    FY   D    AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair
+XA3    FX   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ sink, long for low gm and a gate above FX
+XA4    FY   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ sink
+XA5    NX   IBN  FX   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode, as the sensing unit, FX near V_IO
+XA6    GC   IBN  FY   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode
+XA7    PX   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ cascode branch, unit
+XA8    PY   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ cascode branch, unit
+XA9    NX   PC   PX   PX   sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ current density of the J cascode
+XA10   GC   PC   PY   PY   sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ as XA9
 XCC    GC   VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                  $ 20 fF, regulation loop compensation
 
 * ----------------------------------------------------------------------------
