@@ -49,6 +49,12 @@ class Shape:
 
 @dataclass(frozen=True)
 class Amplifier:
+    """A pair with a tail, a mirror load and, when folded, one source per side.
+
+    The p-copier's folding sources feed the pair's drains and its load
+    carries what the pair leaves. The n-copier's sources feed the cascode
+    branches from above, and its load sinks them together with the pair.
+    """
     tail_amps: float
     tail: Shape
     pair: Shape
@@ -62,7 +68,9 @@ class TriodeReplica:
     """Vds1 from a triode pair biased by a saturated diode of the same shape.
 
     The level shift and the follower above the pair are equal devices at
-    equal currents, so the reference is the pair's drain voltage.
+    equal currents, so the reference is the pair's drain voltage. A
+    capacitor on the level shift's gate filters the pair, the level shift
+    and their source; only the follower reaches the amplifier unfiltered.
     """
     diode: Shape
     triode: Shape
@@ -71,6 +79,7 @@ class TriodeReplica:
     source: Shape
     replica_farads: float
     line_units: int
+    shift_farads: float = 0.0
 
     def vds1(self, kit):
         gate = kit.nfet.device(self.diode.w, self.diode.l).diode(LINE_AMPS)
@@ -88,11 +97,15 @@ class TriodeReplica:
         units = self.triode_units
         conductance = units * triode["gds_s"]
         drain = (source["sid_a2_per_hz"] + units * triode["sid_a2_per_hz"]) / conductance ** 2
-        followers = 2 * shift["sid_a2_per_hz"] / shift["gm_s"] ** 2
+        follower = shift["sid_a2_per_hz"] / shift["gm_s"] ** 2
         replica = ((source["sid_a2_per_hz"] + diode_point["sid_a2_per_hz"]) / diode_point["gm_s"] ** 2
                    * (units * triode["gm_s"] / conductance) ** 2)
         corner = diode_point["gm_s"] / (2 * math.pi * self.replica_farads)
-        return [(drain + followers, None), (replica, corner)]
+        if self.shift_farads <= 0:
+            return [(drain + 2 * follower, None), (replica, corner)]
+        shift_ohms = 1 / shift["gm_s"] + 1 / conductance
+        shift_corner = 1 / (2 * math.pi * shift_ohms * self.shift_farads)
+        return [(follower, None), (drain + follower, shift_corner), (replica, corner)]
 
     def describe(self, kit):
         return f"Vds1 reference {self.line_units} x {LINE_AMPS * 1e6:.2f} uA"
@@ -182,10 +195,11 @@ NCOPIER = Copier(
     switch_unit=0.42,
     switch_length=0.15,
     bootstrapped=True,
-    amplifier=Amplifier(tail_amps=7.5e-6, tail=Shape(4, 2), pair=Shape(4, 0.5), load=Shape(1, 0.5)),
+    amplifier=Amplifier(tail_amps=3.75e-6, tail=Shape(4, 2), pair=Shape(4, 0.5), load=Shape(0.5, 2),
+                        fold_amps=1.25e-6, fold=Shape(4, 2)),
     reference=TriodeReplica(diode=Shape(0.5, 14), triode=Shape(0.5, 14), triode_units=2,
                             shift=Shape(4, 0.5), source=Shape(4, 2), replica_farads=1e-12,
-                            line_units=3),
+                            line_units=3, shift_farads=2e-12),
     sense_farads=0.16e-12,
     gate_integrates=True,
 )
@@ -319,10 +333,14 @@ def ncopier_roles(copier):
          Shape(copier.switch_unit, copier.switch_length))
     bank(roles, "dummy", "XDUM", dummies, "letter", "nfet", ("G", "GSD", "G", "VSSA"), dummy, single="XDUM")
     bank(roles, "amplifier tail", "XAT", counts["tail"], "number", "pfet", ("AS", "IBP", "VDDA", "VDDA"), amp.tail)
-    bank(roles, "amplifier pair", "XA1", 1, "single", "pfet", ("AX", "VREF", "AS", "AS"), amp.pair, single="XA1")
-    bank(roles, "amplifier pair", "XA2", 1, "single", "pfet", ("GC", "D", "AS", "AS"), amp.pair, single="XA2")
-    bank(roles, "amplifier load", "XA3", 1, "single", "nfet", ("AX", "AX", "VSSA", "VSSA"), amp.load, single="XA3")
-    bank(roles, "amplifier load", "XA4", 1, "single", "nfet", ("GC", "AX", "VSSA", "VSSA"), amp.load, single="XA4")
+    bank(roles, "amplifier pair", "XA1", 1, "single", "pfet", ("FX", "VREF", "AS", "AS"), amp.pair, single="XA1")
+    bank(roles, "amplifier pair", "XA2", 1, "single", "pfet", ("FY", "D", "AS", "AS"), amp.pair, single="XA2")
+    bank(roles, "amplifier load", "XA3", 1, "single", "nfet", ("FX", "NX", "VSSA", "VSSA"), amp.load, single="XA3")
+    bank(roles, "amplifier load", "XA4", 1, "single", "nfet", ("FY", "NX", "VSSA", "VSSA"), amp.load, single="XA4")
+    if counts.get("fold") != 1:
+        raise SizeError(f"{copier.cell}: each cascode branch is one line unit, {amp.fold_amps:g} A asked")
+    bank(roles, "folding source", "XA7", 1, "single", "pfet", ("PX", "IBP", "VDDA", "VDDA"), amp.fold, single="XA7")
+    bank(roles, "folding source", "XA8", 1, "single", "pfet", ("PY", "IBP", "VDDA", "VDDA"), amp.fold, single="XA8")
     return roles
 
 
@@ -514,7 +532,12 @@ def amplifier_density(copier, kit):
     pair_type = "pfet" if copier.m1_type == "nfet" else "nfet"
     half = amp.tail_amps / 2
     pair = kit.device_table(pair_type).device(amp.pair.w, amp.pair.l).at_current(half, SATURATED_VDS)
-    load_amps = half if amp.fold is None else amp.fold_amps - half
+    if amp.fold is None:
+        load_amps = half
+    elif copier.m1_type == "nfet":
+        load_amps = amp.fold_amps + half
+    else:
+        load_amps = amp.fold_amps - half
     load = kit.nfet.device(amp.load.w, amp.load.l).at_current(load_amps, SATURATED_VDS)
     sides = pair["sid_a2_per_hz"] + load["sid_a2_per_hz"]
     if amp.fold is not None:

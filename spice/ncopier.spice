@@ -16,17 +16,18 @@ XIO    VIO  VIO  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XCGR   IBN  IBN  VIO  VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ one sensing unit at 1.25 uA
 
 * J cascode gate
+* The sink of the PC diode is mirrored from IBP through a diode of its own.
+* Taken from V_IO, it copied the charge that every step of T kicks into the
+* sensing units' gates, and moved J while the copier held.
 XPCD   PC   PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98     $ Vsg 0.2 to 0.3 V above the cascode's
-XPCN   PC   VIOF VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1.25 uA, copy of the V_IO diode
+XPCU   PCM  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
+XPCM   PCM  PCM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ as the V_IO diode
+XPCN   PC   PCM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1.25 uA, copy of PCM
 XCPC   VDDA PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, holds PC against the swing of H
+XCPD   VDDA PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, as XCPC
 XCBP   VDDA IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, holds the J gates against kicks
+XCBQ   VDDA IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, as XCBP
 
-* Every step of T kicks the sensing units' gate charge through the V_IO
-* diode, and a copy of that current on PC moves J while the copier holds.
-* The copy is therefore taken from V_IO through a microsecond filter.
-XPF1   VIO  VDDA VIOM VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 MOhm with the next
-XPF2   VIOM VDDA VIOF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ series unit
-XCVF   VDDA VIOF VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, inverted from V_IO to VDDA
 
 * Vds1 reference
 * A triode replica biased from a saturated diode of the same shape gives
@@ -110,18 +111,17 @@ XM2B   T    GC   D    VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 XAT1   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT2   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT3   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
-XAT4   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XA1    FX   VREF AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lifts AS above GC at 125 C, small Cgs
 XA2    FY   D    AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair
-XA3    FX   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ sink, long for low gm and a gate above FX
-XA4    FY   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ sink
+XA3    FX   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ sink, low gm and a gate above FX, small for the mirror pole
+XA4    FY   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ sink
 XA5    NX   IBN  FX   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode, as the sensing unit, FX near V_IO
 XA6    GC   IBN  FY   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode
 XA7    PX   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ cascode branch, unit
 XA8    PY   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ cascode branch, unit
 XA9    NX   PC   PX   PX   sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ current density of the J cascode
 XA10   GC   PC   PY   PY   sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ as XA9
-XCC    GC   VSSA sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                  $ 20 fF, regulation loop compensation
+XCC    GC   VSSA sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  $ 35 fF, regulation loop compensation
 
 * ----------------------------------------------------------------------------
 * Memory switch and half-size dummy, each bootstrapped to Vgs = VDDD
@@ -132,7 +132,7 @@ XSWB   H    GSM  G    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XDUM   G    GSD  G    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, one unit
 
 * Main bootstrap, referred to H
-XCBM   CBM  CTM  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                 $ 50 fF, against a few fF on GSM
+XCBM   CBM  CTM  sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                 $ 170 fF, against about 20 fF of wiring on GSM
 XBM1   CTM  GSM  VDDD CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges the top plate
 XBM2   CBM  SMPB VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the bottom plate
 XBM3   GSM  SMPB CTM  CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ top plate to the gate
@@ -148,7 +148,7 @@ XHS    H    GSM  HS   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XCHS   VSSA HS   VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ about 110 fF, hold capacitor
 
 * Dummy bootstrap, referred to HS
-XCBD   CBD  CTD  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                 $ as the main one
+XCBD   CBD  CTD  sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                 $ as the main one, and holds GSD against H
 XBD1   CTD  GSD  VDDD CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM1
 XBD2   CBD  SMP  VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM2
 XBD3   GSD  SMP  CTD  CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM3

@@ -75,7 +75,7 @@ def test_rewired_device_is_named():
 
 def test_unit_counts_follow_the_currents():
     counts = size.unit_counts(size.NCOPIER)
-    assert counts == {"j": 12, "switch": 2, "tail": 6}
+    assert counts == {"j": 12, "switch": 2, "tail": 3, "fold": 1}
     assert size.dummy_shape(size.NCOPIER) == (1, size.Shape(0.42, 0.15))
     assert size.dummy_shape(size.PCOPIER) == (1, size.Shape(0.42, 0.15))
     with pytest.raises(size.SizeError, match="J is 12.4"):
@@ -156,6 +156,24 @@ def test_vds1_of_the_triode_replica(kit):
     assert reference.vds1(kit) == pytest.approx(expected, abs=1e-5)
 
 
+def test_shift_filter_leaves_only_the_follower_unfiltered(kit):
+    filtered = size.NCOPIER.reference
+    plain = dataclasses.replace(filtered, shift_farads=0.0)
+    vds1 = filtered.vds1(kit)
+    (white, none), (replica, corner) = plain.noise(kit, vds1)
+    (follower, none_too), (shifted, shift_corner), (replica_too, corner_too) = filtered.noise(kit, vds1)
+    assert none is None and none_too is None
+    assert (replica_too, corner_too) == (replica, corner)
+    assert follower + shifted == pytest.approx(white, rel=1e-12)
+
+    shift_gm = size.LINE_AMPS / A
+    triode_gds = size.LINE_AMPS / B
+    assert follower == pytest.approx(K * size.LINE_AMPS / shift_gm ** 2, rel=1e-4)
+    ohms = 1 / shift_gm + 1 / triode_gds
+    assert shift_corner == pytest.approx(1 / (2 * math.pi * ohms * 2e-12), rel=1e-4)
+    assert size.sampled(shifted, 10e-9, shift_corner) < 0.1 * size.sampled(shifted, 10e-9)
+
+
 def test_ncopier_figures_from_the_law(kit):
     found = size.figures(size.NCOPIER, kit)
     vds1 = size.NCOPIER.reference.vds1(kit)
@@ -179,7 +197,8 @@ def test_ncopier_figures_from_the_law(kit):
     assert found.loop_tau[-1] == pytest.approx(loop_tau, rel=1e-5)
     assert found.floor[-1] == pytest.approx(size.sampled(K * current, loop_tau), rel=1e-5)
     assert found.j_noise[-1] == pytest.approx(size.sampled(12 * K * j_unit, loop_tau), rel=1e-5)
-    assert found.amplifier_density == pytest.approx(4 * K * A ** 2 / 3.75e-6, rel=1e-5)
+    # pair at 1.875 uA, sinks at 3.125 uA and sources at 1.25 uA, both sides
+    assert found.amplifier_density == pytest.approx(2 * K * A ** 2 * 6.25e-6 / 1.875e-6 ** 2, rel=1e-5)
     gds1 = current / B
     assert found.amplifier[-1] == pytest.approx(gds1 ** 2 * size.sampled(found.amplifier_density, loop_tau),
                                                 rel=1e-5)
