@@ -163,6 +163,45 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    A w = 2 um routing switch dropped 0.42 V at 36 uA at ss_cold, holding the
    terminal far from V_IO. Fix: w = 6 um routing switches in the core.
 
+3.13 n-copier output impedance at 125 C
+   On the schematic the held n-copier read 4.0 MOhm at tt and 125 C, with
+   36 uA held, against the specification's 30 MOhm. Its M1 has up to
+   330 uA/V of drain conductance there, and the single-stage amplifier with
+   M2 held D to 0.86 mV per volt at T. At zero residue the figure was
+   negative (-21 MOhm). Each step of T kicked the sensing units' gate charge
+   through the V_IO diode, XPCN copied it onto PC, which settles slowly
+   behind its long diode and 1 pF, and J rose by 4.5 nA for a 50 mV step. The same kick moved IBP
+   and, through the reference's units, VREF by 23 uV.
+
+   Each attempt below was simulated with the zout deck of the tt corner at
+   125 C on the schematic copiers (the deck that the review configuration
+   writes, with its temperature changed, run in ngspice and read by
+   ``melsi.zout``). The loop figure is the smallest n-copier margin of
+   ``signoff sim signoff/melsi.toml loops --corner tt``, on the extracted
+   copiers. The noise figure is ``ncopier_copy_na`` of the noise bench at tt
+   on the schematic n-copier.
+
+   =======  =============================================  ========  =======  =======
+   Attempt  Change                                         zout      loops    noise
+                                                           (MOhm)    (deg)    (nA)
+   =======  =============================================  ========  =======  =======
+   0        first cut                                      4.0       not run  170.5
+   1        pair folded into NMOS cascodes (tail 5 uA,     83.2      32.2     121.1
+            1/4 sinks, 1.25 uA branches), PC sink on a
+            filtered V_IO, 2 pF on the level shift's gate
+   2        sinks 0.5/2 for the mirror pole                not run   40.2     not run
+   3        PC sink mirrored from IBP by a diode of its    63.1      43.8     not run
+            own, filter removed, tail 3.75 uA
+   4        compensation 35 fF, bootstraps 9 x 9 um, PC    72.7      49.2     111.8
+            and IBP decoupling doubled
+   =======  =============================================  ========  =======  =======
+
+   Attempt 4 is kept (commit a3b444b). The amplifier's two cascoded outputs
+   hold D to 7 uV per volt at T, and the PC sink no longer sees V_IO. What
+   limits the schematic now is J: in attempt 3 its current moved by 0.39 to
+   0.57 nA for a 50 mV step, half through the J cascode's own gain and half
+   through H's coupling into PC. The drawn figure is in note 5.4.
+
 4 Reference and comparator
 ==========================
 
@@ -246,14 +285,34 @@ Each note gives the failure as it was met in a run, its cause and the fix.
 5.4 Attempts at zout_drawn
    The row asks for 30 MOhm on the extracted copiers at 125 C. Each attempt
    was run with ``signoff sim signoff/melsi.toml zout --corner tt``. The
-   schematic reads 4.005 MOhm at tt. Pending.
+   first cut's schematic reads 4.005 MOhm at tt, and attempt 4 of note 3.13
+   reads 72.7 MOhm on the schematic. Pending.
 
-   ============  =======  ================  ========================
+   ============  =======  ================  ==================================
    Attempt       Commit   zout_mohm (tt)    Change
-   ============  =======  ================  ========================
+   ============  =======  ================  ==================================
    1             1d40e3a  1.867             first extracted copiers
    2             49882f7  2.482             stored gate shielded
-   ============  =======  ================  ========================
+   3             2b2624b  16.224            folded n-copier amplifier, note
+                                            3.13 attempt 1 (n-copier figure)
+   4             a3b444b  10.059            note 3.13 attempt 4 (n-copier
+                                            figure)
+   ============  =======  ================  ==================================
+
+   At commit a3b444b ``signoff run signoff/copiers.toml`` passed DRC, LVS
+   and extraction, and zout_drawn read 7.155 MOhm at ss_hot and ss_cold,
+   10.059 at tt and 10.246 at ff_cold (the n-copier holding 36 uA, terminal
+   stepped up). The node levels of an extracted run at tt (attempt 3) show
+   what is left, each as the change over a 50 mV step of T. G moves by
+   7.4 uV (about 0.7 nA), IBP by 6 to 8 uV, which the twelve J units turn
+   into about 1.5 nA, and JS by 0.3 mV (about 0.5 nA of J). The extraction
+   of attempt 3 (the same drawing, but for the amplifier) has 0.09 fF from
+   H to G, 1.9 fF from H to GSD, 0.36 fF from T to IBP and 1.1 fF from H to
+   PC. The drawing of attempt 4 moved these
+   couplings. H reaches G through 0.22 fF and VRX through 0.46 fF, and VRX
+   carries the 2 pF filter, so its kick stays for hundreds of ns and moves
+   VREF and D. Open: the drawing has to keep H and T away from G, VRX, IBP
+   and PC. The netlist alone can't fix these couplings.
 
 5.5 p-copier regulation loop at 19 deg when drawn
    With the extracted p-copier the regulation loop of the loops bench had

@@ -112,14 +112,14 @@ current, 1.25 uA.
      - 0.84 um of 0.42/0.15, bootstrapped
      - 0.84 um of 0.84/0.15, plain
    * - Amplifier tail, pair, loads
-     - 7.5 uA of 4/2 pfet units, 4/0.5 pfet, 1/0.5 nfet
+     - 3.75 uA of 4/2 pfet units, 4/0.5 pfet, 0.5/2 nfet sinks
      - 1.25 uA of a 10/1 nfet unit, 4/0.5 nfet, 2/0.5 nfet
    * - Folding sources
-     - none
+     - 2 x 1.25 uA, 4/2 pfet, into the cascode branches
      - 2 x 1.25 uA, 4/2 pfet
    * - Vds1 reference
      - Triode pair 2 x 0.5/14 from a 0.5/14 diode, level shift and follower
-       4/0.5, 1 pF on the replica gate
+       4/0.5, 1 pF on the replica gate, 2 pF on the level shift's gate
      - 0.42/2.5 pfet with its gate on VSSA, sunk by a 10/1 unit, 2 pF
    * - Capacitance integrated by the sampling loop
      - Cg of M1 plus 0.16 pF (H and its held copy)
@@ -198,10 +198,13 @@ part above 1/dt counts twice. The parts are:
 - the floor, from M1's channel noise (its white density from the tables),
   which is 2 gamma kT gm1 (Vov/Vds1)/tau with the model's own gamma;
 - the regulation amplifier, gds1^2 times its input-referred white density,
-  2 (S_pair + S_load [+ S_fold]) / gm_pair^2;
+  2 (S_pair + S_load [+ S_fold]) / gm_pair^2, where the n-copier's sinks
+  carry a folding source's current plus half the tail;
 - the Vds1 reference, gds1^2 times the noise at its output: for the
-  n-copier the triode node (source unit and pair over the pair's gds), the
-  level shift and the follower, and the replica gate filtered by its 1 pF;
+  n-copier the follower, the triode node (source unit and pair over the
+  pair's gds) and the level shift filtered by 2 pF behind 1/gm of the level
+  shift plus the pair's resistance, and the replica gate filtered by its
+  1 pF;
   for the p-copier the pfet and its sink over the pfet's gds, filtered by
   2 pF;
 - the J units' own channel noise.
@@ -245,6 +248,10 @@ floor alone (15.9 to 18.5 nA) is above the budget.
 5.1 ncopier
 -----------
 
+This printout was made again on commit a3b444b, after the n-copier's
+amplifier was folded and the level shift of its Vds1 reference was
+filtered. The M1 figures are those of the first cut.
+
 ::
 
    ncopier at tt (1.8 V, 27 C)
@@ -260,14 +267,14 @@ floor alone (15.9 to 18.5 nA) is above the budget.
      M1 gate                       0.740 to 1.035 V
      alpha = Cs/2Cg                3.89e-04 to 4.41e-04
      injection, no dummy           -115.0 nA mean, 9.39 nA over the range
-     amplifier input noise         44.1 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 7.50 uA, Vds1 reference 3 x 1.25 uA
+     amplifier input noise         53.7 nV/rtHz (pair and loads, white)
+     amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               16.8 nA       18.4 nA
-       amplifier pair and loads               46.8 nA       75.4 nA
-       Vds1 reference                        112.2 nA      180.7 nA
+       amplifier pair and loads               57.1 nA       91.9 nA
+       Vds1 reference                         34.9 nA       56.5 nA
        J units                                11.6 nA       11.3 nA
-       sum                                   123.3 nA      197.0 nA
+       sum                                    69.9 nA      110.0 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ss_hot (1.62 V, 125 C)
@@ -283,14 +290,14 @@ floor alone (15.9 to 18.5 nA) is above the budget.
      M1 gate                       0.729 to 1.098 V
      alpha = Cs/2Cg                3.86e-04 to 4.51e-04
      injection, no dummy           -81.3 nA mean, 13.27 nA over the range
-     amplifier input noise         57.5 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 7.50 uA, Vds1 reference 3 x 1.25 uA
+     amplifier input noise         66.6 nV/rtHz (pair and loads, white)
+     amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               15.9 nA       16.7 nA
-       amplifier pair and loads               41.2 nA       65.7 nA
-       Vds1 reference                        102.8 nA      164.2 nA
+       amplifier pair and loads               47.7 nA       76.2 nA
+       Vds1 reference                         30.8 nA       49.4 nA
        J units                                11.0 nA       10.4 nA
-       sum                                   112.5 nA      178.0 nA
+       sum                                    60.0 nA       93.0 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ff_cold (1.98 V, -40 C)
@@ -306,14 +313,14 @@ floor alone (15.9 to 18.5 nA) is above the budget.
      M1 gate                       0.747 to 0.987 V
      alpha = Cs/2Cg                3.90e-04 to 4.30e-04
      injection, no dummy           -158.1 nA mean, 7.83 nA over the range
-     amplifier input noise         34.5 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 7.50 uA, Vds1 reference 3 x 1.25 uA
+     amplifier input noise         43.5 nV/rtHz (pair and loads, white)
+     amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               17.9 nA       20.2 nA
-       amplifier pair and loads               52.4 nA       84.7 nA
-       Vds1 reference                        123.1 nA      199.1 nA
+       amplifier pair and loads               66.1 nA      106.9 nA
+       Vds1 reference                         39.5 nA       64.0 nA
        J units                                12.3 nA       12.1 nA
-       sum                                   135.5 nA      217.7 nA
+       sum                                    80.0 nA      126.8 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ss_cold (1.62 V, -40 C)
@@ -329,14 +336,14 @@ floor alone (15.9 to 18.5 nA) is above the budget.
      M1 gate                       0.775 to 0.999 V
      alpha = Cs/2Cg                3.89e-04 to 4.32e-04
      injection, no dummy           -124.2 nA mean, 9.19 nA over the range
-     amplifier input noise         34.7 nV/rtHz (pair and loads, white)
-     amplifier currents            tail 7.50 uA, Vds1 reference 3 x 1.25 uA
+     amplifier input noise         42.0 nV/rtHz (pair and loads, white)
+     amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               18.5 nA       20.7 nA
-       amplifier pair and loads               44.9 nA       74.8 nA
-       Vds1 reference                        112.7 nA      187.6 nA
+       amplifier pair and loads               54.4 nA       90.5 nA
+       Vds1 reference                         33.6 nA       55.9 nA
        J units                                12.8 nA       12.7 nA
-       sum                                   123.4 nA      203.4 nA
+       sum                                    67.8 nA      109.1 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
 5.2 pcopier
