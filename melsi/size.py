@@ -68,9 +68,7 @@ class TriodeReplica:
     """Vds1 from a triode pair biased by a saturated diode of the same shape.
 
     The level shift and the follower above the pair are equal devices at
-    equal currents, so the reference is the pair's drain voltage. A
-    capacitor on the level shift's gate filters the pair, the level shift
-    and their source; only the follower reaches the amplifier unfiltered.
+    equal currents, so the reference is the pair's drain voltage.
     """
     diode: Shape
     triode: Shape
@@ -79,7 +77,6 @@ class TriodeReplica:
     source: Shape
     replica_farads: float
     line_units: int
-    shift_farads: float = 0.0
 
     def vds1(self, kit):
         gate = kit.nfet.device(self.diode.w, self.diode.l).diode(LINE_AMPS)
@@ -97,15 +94,11 @@ class TriodeReplica:
         units = self.triode_units
         conductance = units * triode["gds_s"]
         drain = (source["sid_a2_per_hz"] + units * triode["sid_a2_per_hz"]) / conductance ** 2
-        follower = shift["sid_a2_per_hz"] / shift["gm_s"] ** 2
+        followers = 2 * shift["sid_a2_per_hz"] / shift["gm_s"] ** 2
         replica = ((source["sid_a2_per_hz"] + diode_point["sid_a2_per_hz"]) / diode_point["gm_s"] ** 2
                    * (units * triode["gm_s"] / conductance) ** 2)
         corner = diode_point["gm_s"] / (2 * math.pi * self.replica_farads)
-        if self.shift_farads <= 0:
-            return [(drain + 2 * follower, None), (replica, corner)]
-        shift_ohms = 1 / shift["gm_s"] + 1 / conductance
-        shift_corner = 1 / (2 * math.pi * shift_ohms * self.shift_farads)
-        return [(follower, None), (drain + follower, shift_corner), (replica, corner)]
+        return [(drain + followers, None), (replica, corner)]
 
     def describe(self, kit):
         return f"Vds1 reference {self.line_units} x {LINE_AMPS * 1e6:.2f} uA"
@@ -199,7 +192,7 @@ NCOPIER = Copier(
                         fold_amps=1.25e-6, fold=Shape(4, 2)),
     reference=TriodeReplica(diode=Shape(0.5, 14), triode=Shape(0.5, 14), triode_units=2,
                             shift=Shape(4, 0.5), source=Shape(4, 2), replica_farads=1e-12,
-                            line_units=3, shift_farads=2e-12),
+                            line_units=3),
     sense_farads=0.16e-12,
     gate_integrates=True,
 )

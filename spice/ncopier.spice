@@ -41,7 +41,6 @@ XRS    VRX  VRX  VRT  VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 XRA    VRT  VRG  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ triode pair, twice the diode
 XRB    VRT  VRG  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=14 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ triode pair, twice the diode
 XCRG   VSSA VRG  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, holds the replica gate
-XCRX   VSSA VRX  VSSA VSSA sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, filters the replica and level shift
 
 * Vds1 buffer
 * The amplifier's pair kicks its reference input through Cgs at every step

@@ -156,24 +156,6 @@ def test_vds1_of_the_triode_replica(kit):
     assert reference.vds1(kit) == pytest.approx(expected, abs=1e-5)
 
 
-def test_shift_filter_leaves_only_the_follower_unfiltered(kit):
-    filtered = size.NCOPIER.reference
-    plain = dataclasses.replace(filtered, shift_farads=0.0)
-    vds1 = filtered.vds1(kit)
-    (white, none), (replica, corner) = plain.noise(kit, vds1)
-    (follower, none_too), (shifted, shift_corner), (replica_too, corner_too) = filtered.noise(kit, vds1)
-    assert none is None and none_too is None
-    assert (replica_too, corner_too) == (replica, corner)
-    assert follower + shifted == pytest.approx(white, rel=1e-12)
-
-    shift_gm = size.LINE_AMPS / A
-    triode_gds = size.LINE_AMPS / B
-    assert follower == pytest.approx(K * size.LINE_AMPS / shift_gm ** 2, rel=1e-4)
-    ohms = 1 / shift_gm + 1 / triode_gds
-    assert shift_corner == pytest.approx(1 / (2 * math.pi * ohms * 2e-12), rel=1e-4)
-    assert size.sampled(shifted, 10e-9, shift_corner) < 0.1 * size.sampled(shifted, 10e-9)
-
-
 def test_ncopier_figures_from_the_law(kit):
     found = size.figures(size.NCOPIER, kit)
     vds1 = size.NCOPIER.reference.vds1(kit)
