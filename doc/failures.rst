@@ -194,13 +194,20 @@ Each note gives the failure as it was met in a run, its cause and the fix.
             own, filter removed, tail 3.75 uA
    4        compensation 35 fF, bootstraps 9 x 9 um, PC    72.7      49.2     111.8
             and IBP decoupling doubled
+   5        attempt 4 without the level shift's filter     144.7     48.6     163.0
    =======  =============================================  ========  =======  =======
 
-   Attempt 4 is kept (commit a3b444b). The amplifier's two cascoded outputs
-   hold D to 7 uV per volt at T, and the PC sink no longer sees V_IO. What
-   limits the schematic now is J: in attempt 3 its current moved by 0.39 to
-   0.57 nA for a 50 mV step, half through the J cascode's own gain and half
-   through H's coupling into PC. The drawn figure is in note 5.4.
+   Attempt 5 is kept (commit 8cb8d7a). The amplifier's two cascoded outputs
+   hold D to 7 uV per volt at T, and the PC sink no longer sees V_IO. In
+   attempt 3 the held J moved by 0.39 to 0.57 nA for a 50 mV step, half
+   through the J cascode's own gain and half through H's coupling into PC.
+   At ss_hot and 125 C attempt 4 read 28.96 MOhm (36 uA, step up) and
+   attempt 5 41.4 MOhm. In attempt 4 the held current was still settling
+   from the end of sampling when the steps began, because the filtered level
+   shift (2 pF behind about 160 kOhm), PC and IBP recover over hundreds of
+   ns, and the bench's droop correction takes the droop as linear. Attempt 5
+   gives up the filter, whose noise gain (170.5 to 111.8 nA) was the largest
+   of the changes. Its drawn figure is in note 5.4.
 
 4 Reference and comparator
 ==========================
@@ -297,6 +304,8 @@ Each note gives the failure as it was met in a run, its cause and the fix.
                                             3.13 attempt 1 (n-copier figure)
    4             a3b444b  10.059            note 3.13 attempt 4 (n-copier
                                             figure)
+   5             8cb8d7a  33.532            note 3.13 attempt 5 (n-copier
+                                            figure)
    ============  =======  ================  ==================================
 
    At commit a3b444b ``signoff run signoff/copiers.toml`` passed DRC, LVS
@@ -311,8 +320,14 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    PC. The drawing of attempt 4 moved these
    couplings. H reaches G through 0.22 fF and VRX through 0.46 fF, and VRX
    carries the 2 pF filter, so its kick stays for hundreds of ns and moves
-   VREF and D. Open: the drawing has to keep H and T away from G, VRX, IBP
-   and PC. The netlist alone can't fix these couplings.
+   VREF and D. At commit 8cb8d7a the drawing is that of attempt 3 again,
+   and the zout bench reads 33.532 MOhm at tt, 28.074 at ff_cold and 19.077
+   at ss_hot (the n-copier holding 36 uA, terminal stepped up, all at
+   125 C). The ss_cold run was not repeated, because at 125 C it has the
+   same process and supply as ss_hot and gave the same figures at commit
+   a3b444b. Open: ss_hot and ff_cold, where the held current still drifts
+   when the steps begin and the drawing couples H and T into G, IBP, PC and
+   VREF.
 
 5.5 p-copier regulation loop at 19 deg when drawn
    With the extracted p-copier the regulation loop of the loops bench had

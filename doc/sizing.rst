@@ -119,7 +119,7 @@ current, 1.25 uA.
      - 2 x 1.25 uA, 4/2 pfet
    * - Vds1 reference
      - Triode pair 2 x 0.5/14 from a 0.5/14 diode, level shift and follower
-       4/0.5, 1 pF on the replica gate, 2 pF on the level shift's gate
+       4/0.5, 1 pF on the replica gate
      - 0.42/2.5 pfet with its gate on VSSA, sunk by a 10/1 unit, 2 pF
    * - Capacitance integrated by the sampling loop
      - Cg of M1 plus 0.16 pF (H and its held copy)
@@ -201,10 +201,8 @@ part above 1/dt counts twice. The parts are:
   2 (S_pair + S_load [+ S_fold]) / gm_pair^2, where the n-copier's sinks
   carry a folding source's current plus half the tail;
 - the Vds1 reference, gds1^2 times the noise at its output: for the
-  n-copier the follower, the triode node (source unit and pair over the
-  pair's gds) and the level shift filtered by 2 pF behind 1/gm of the level
-  shift plus the pair's resistance, and the replica gate filtered by its
-  1 pF;
+  n-copier the triode node (source unit and pair over the pair's gds), the
+  level shift and the follower, and the replica gate filtered by its 1 pF;
   for the p-copier the pfet and its sink over the pfet's gds, filtered by
   2 pF;
 - the J units' own channel noise.
@@ -248,9 +246,8 @@ floor alone (15.9 to 18.5 nA) is above the budget.
 5.1 ncopier
 -----------
 
-This printout was made again on commit a3b444b, after the n-copier's
-amplifier was folded and the level shift of its Vds1 reference was
-filtered. The M1 figures are those of the first cut.
+This printout was made again on commit 8cb8d7a, after the n-copier's
+amplifier was folded. The M1 and Vds1 figures are those of the first cut.
 
 ::
 
@@ -272,9 +269,9 @@ filtered. The M1 figures are those of the first cut.
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               16.8 nA       18.4 nA
        amplifier pair and loads               57.1 nA       91.9 nA
-       Vds1 reference                         34.9 nA       56.5 nA
+       Vds1 reference                        112.2 nA      180.7 nA
        J units                                11.6 nA       11.3 nA
-       sum                                    69.9 nA      110.0 nA
+       sum                                   127.5 nA      203.9 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ss_hot (1.62 V, 125 C)
@@ -295,9 +292,9 @@ filtered. The M1 figures are those of the first cut.
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               15.9 nA       16.7 nA
        amplifier pair and loads               47.7 nA       76.2 nA
-       Vds1 reference                         30.8 nA       49.4 nA
+       Vds1 reference                        102.8 nA      164.2 nA
        J units                                11.0 nA       10.4 nA
-       sum                                    60.0 nA       93.0 nA
+       sum                                   115.0 nA      182.1 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ff_cold (1.98 V, -40 C)
@@ -318,9 +315,9 @@ filtered. The M1 figures are those of the first cut.
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               17.9 nA       20.2 nA
        amplifier pair and loads               66.1 nA      106.9 nA
-       Vds1 reference                         39.5 nA       64.0 nA
+       Vds1 reference                        123.1 nA      199.1 nA
        J units                                12.3 nA       12.1 nA
-       sum                                    80.0 nA      126.8 nA
+       sum                                   141.4 nA      227.2 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ss_cold (1.62 V, -40 C)
@@ -341,9 +338,9 @@ filtered. The M1 figures are those of the first cut.
      sampled noise of one copy      rms over 0 to 2Ir    full scale
        M1 floor                               18.5 nA       20.7 nA
        amplifier pair and loads               54.4 nA       90.5 nA
-       Vds1 reference                         33.6 nA       55.9 nA
+       Vds1 reference                        112.7 nA      187.6 nA
        J units                                12.8 nA       12.7 nA
-       sum                                    67.8 nA      109.1 nA
+       sum                                   127.2 nA      209.7 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
 5.2 pcopier
