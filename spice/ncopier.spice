@@ -110,8 +110,8 @@ XM2B   T    GC   D    VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd
 XAT1   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT2   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
 XAT3   AS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, unit
-XA1    FX   VREF AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ lifts AS above GC at 125 C, small Cgs
-XA2    FY   D    AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair
+XA1    FX   VREF AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ pair, small Cgs on VREF
+XA2    FY   D    AS   AS   sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ as XA1
 XA3    FX   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ sink, low gm and a gate above FX, small for the mirror pole
 XA4    FY   NX   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ sink
 XA5    NX   IBN  FX   VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cascode, as the sensing unit, FX near V_IO
