@@ -239,9 +239,9 @@ Three findings stand out. The n-copier's Cg/gm1 is 11.83 ns at ss_hot, so it
 misses the 10 ns limit, while the p-copier's is 0.64 ns and its sampling
 loop's time constant (on C_H) is 13.15 ns. The p-copier's M1 leaves the
 linear region at its lowest current at ss_hot (-72 mV) and ss_cold
-(-55 mV). The sampled noise of one copy is 59 to 137 nA rms over the range
-at the four corners, 5 to 12 times the 11 nA budget, and the n-copier's
-floor alone (15.9 to 18.5 nA) is above the budget.
+(-55 mV). At that commit the sampled noise of one copy was 59 to 137 nA
+rms over the range at the four corners, 5 to 12 times the 11 nA budget, and
+the n-copier's floor alone (15.9 to 18.5 nA) is above the budget.
 
 5.1 ncopier
 -----------
