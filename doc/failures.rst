@@ -209,6 +209,25 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    gives up the filter, whose noise gain (170.5 to 111.8 nA) was the largest
    of the changes. Its drawn figure is in note 5.4.
 
+   The table gives attempt 5 at each corner: the smallest n-copier margin
+   of the loops bench (extracted copiers) and the zout deck at 125 C on the
+   schematic. ff_cold was not run on the schematic, and ss_cold at 125 C
+   has the process and supply of ss_hot.
+
+   =======  ==============  ===============
+   Corner   loops (deg)     zout (MOhm)
+   =======  ==============  ===============
+   tt       48.6            144.7
+   ss_hot   50.2            41.4
+   ff_cold  46.2            not run
+   ss_cold  45.9            as ss_hot
+   =======  ==============  ===============
+
+   With the extracted n-copier the noise bench reads 143 nA at tt, against
+   150.4 nA for the first cut. The transfer bench at tt reads 8.62 LSB,
+   against 6.08 LSB for the first cut's n-copier in the same tree, so the
+   row was already missed before this change.
+
 4 Reference and comparator
 ==========================
 
