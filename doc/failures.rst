@@ -226,7 +226,9 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    With the extracted n-copier the noise bench reads 143 nA at tt, against
    150.4 nA for the first cut. The transfer bench at tt reads 8.62 LSB,
    against 6.08 LSB for the first cut's n-copier in the same tree, so the
-   row was already missed before this change.
+   row was already missed before this change. adc_dc at tt reads 2.52 LSB
+   and 0.405 mW, against 5.30 LSB and 0.407 mW for the first cut's
+   n-copier in the same tree.
 
 4 Reference and comparator
 ==========================
@@ -346,7 +348,8 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    same process and supply as ss_hot and gave the same figures at commit
    a3b444b. Open: ss_hot and ff_cold, where the held current still drifts
    when the steps begin and the drawing couples H and T into G, IBP, PC and
-   VREF.
+   VREF. DRC, LVS and extraction of ``signoff run signoff/copiers.toml``
+   pass at commit 8cb8d7a.
 
 5.5 p-copier regulation loop at 19 deg when drawn
    With the extracted p-copier the regulation loop of the loops bench had
