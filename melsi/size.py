@@ -49,6 +49,12 @@ class Shape:
 
 @dataclass(frozen=True)
 class Amplifier:
+    """A pair with a tail, a mirror load and, when folded, one source per side.
+
+    The p-copier's folding sources feed the pair's drains and its load
+    carries what the pair leaves. The n-copier's sources feed the cascode
+    branches from above, and its load sinks them together with the pair.
+    """
     tail_amps: float
     tail: Shape
     pair: Shape
@@ -238,7 +244,8 @@ NCOPIER = Copier(
     switch_unit=0.42,
     switch_length=0.15,
     bootstrapped=True,
-    amplifier=Amplifier(tail_amps=7.5e-6, tail=Shape(4, 2), pair=Shape(4, 0.5), load=Shape(1, 0.5)),
+    amplifier=Amplifier(tail_amps=3.75e-6, tail=Shape(4, 2), pair=Shape(4, 0.5), load=Shape(0.5, 2),
+                        fold_amps=1.25e-6, fold=Shape(4, 2)),
     reference=TriodeReplica(diode=Shape(0.5, 14), triode=Shape(0.5, 14), triode_units=2,
                             shift=Shape(4, 0.5), source=Shape(4, 2), replica_farads=1e-12,
                             line_units=3),
@@ -375,10 +382,14 @@ def ncopier_roles(copier):
          Shape(copier.switch_unit, copier.switch_length))
     bank(roles, "dummy", "XDUM", dummies, "letter", "nfet", ("G", "GSD", "G", "VSSA"), dummy, single="XDUM")
     bank(roles, "amplifier tail", "XAT", counts["tail"], "number", "pfet", ("AS", "IBP", "VDDA", "VDDA"), amp.tail)
-    bank(roles, "amplifier pair", "XA1", 1, "single", "pfet", ("AX", "VREF", "AS", "AS"), amp.pair, single="XA1")
-    bank(roles, "amplifier pair", "XA2", 1, "single", "pfet", ("GC", "D", "AS", "AS"), amp.pair, single="XA2")
-    bank(roles, "amplifier load", "XA3", 1, "single", "nfet", ("AX", "AX", "VSSA", "VSSA"), amp.load, single="XA3")
-    bank(roles, "amplifier load", "XA4", 1, "single", "nfet", ("GC", "AX", "VSSA", "VSSA"), amp.load, single="XA4")
+    bank(roles, "amplifier pair", "XA1", 1, "single", "pfet", ("FX", "VREF", "AS", "AS"), amp.pair, single="XA1")
+    bank(roles, "amplifier pair", "XA2", 1, "single", "pfet", ("FY", "D", "AS", "AS"), amp.pair, single="XA2")
+    bank(roles, "amplifier load", "XA3", 1, "single", "nfet", ("FX", "NX", "VSSA", "VSSA"), amp.load, single="XA3")
+    bank(roles, "amplifier load", "XA4", 1, "single", "nfet", ("FY", "NX", "VSSA", "VSSA"), amp.load, single="XA4")
+    if counts.get("fold") != 1:
+        raise SizeError(f"{copier.cell}: each cascode branch is one line unit, {amp.fold_amps:g} A asked")
+    bank(roles, "folding source", "XA7", 1, "single", "pfet", ("PX", "IBP", "VDDA", "VDDA"), amp.fold, single="XA7")
+    bank(roles, "folding source", "XA8", 1, "single", "pfet", ("PY", "IBP", "VDDA", "VDDA"), amp.fold, single="XA8")
     return roles
 
 
@@ -570,7 +581,12 @@ def amplifier_density(copier, kit):
     pair_type = "pfet" if copier.m1_type == "nfet" else "nfet"
     half = amp.tail_amps / 2
     pair = kit.device_table(pair_type).device(amp.pair.w, amp.pair.l).at_current(half, SATURATED_VDS)
-    load_amps = half if amp.fold is None else amp.fold_amps - half
+    if amp.fold is None:
+        load_amps = half
+    elif copier.m1_type == "nfet":
+        load_amps = amp.fold_amps + half
+    else:
+        load_amps = amp.fold_amps - half
     load = kit.nfet.device(amp.load.w, amp.load.l).at_current(load_amps, SATURATED_VDS)
     sides = pair["sid_a2_per_hz"] + load["sid_a2_per_hz"]
     if amp.fold is not None:

@@ -75,7 +75,7 @@ def test_rewired_device_is_named():
 
 def test_unit_counts_follow_the_currents():
     counts = size.unit_counts(size.NCOPIER)
-    assert counts == {"j": 12, "switch": 2, "tail": 6}
+    assert counts == {"j": 12, "switch": 2, "tail": 3, "fold": 1}
     assert size.dummy_shape(size.NCOPIER) == (1, size.Shape(0.42, 0.15))
     assert size.dummy_shape(size.PCOPIER) == (1, size.Shape(0.42, 0.15))
     with pytest.raises(size.SizeError, match="J is 12.4"):
@@ -179,7 +179,8 @@ def test_ncopier_figures_from_the_law(kit):
     assert found.loop_tau[-1] == pytest.approx(loop_tau, rel=1e-5)
     assert found.floor[-1] == pytest.approx(size.sampled(K * current, loop_tau), rel=1e-5)
     assert found.j_noise[-1] == pytest.approx(size.sampled(12 * K * j_unit, loop_tau), rel=1e-5)
-    assert found.amplifier_density == pytest.approx(4 * K * A ** 2 / 3.75e-6, rel=1e-5)
+    # pair at 1.875 uA, sinks at 3.125 uA and sources at 1.25 uA, both sides
+    assert found.amplifier_density == pytest.approx(2 * K * A ** 2 * 6.25e-6 / 1.875e-6 ** 2, rel=1e-5)
     gds1 = current / B
     assert found.amplifier[-1] == pytest.approx(gds1 ** 2 * size.sampled(found.amplifier_density, loop_tau),
                                                 rel=1e-5)
