@@ -164,7 +164,7 @@ against the design as built.
      - Held. Neither copier uses that point: the n-copier's Vds1 is 0.12
        to 0.21 V across corners, and the p-copier's M1 is sized for its own
        headroom, which still runs out at ss_hot and ss_cold (R13). The noise
-       bench puts one copy at 125 to 194 nA over the corners against 11 nA,
+       bench puts one copy at 95 to 165 nA over the corners against 11 nA,
        so the SNDR case stays open and is listed (noise_ncopier,
        noise_pcopier); the slow input copier stays the next knob.
      - noise (every corner), ``make size``; the model is not built yet

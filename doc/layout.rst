@@ -16,7 +16,7 @@ together.
 .. image:: core_layout.png
    :width: 100%
 
-The picture shows the core as drawn at commit 28f85c4 (from left to right
+The picture shows the core as drawn at commit 2a62280 (from left to right
 CN1, CN2, CP1 and the routing switches). It is made by
 ``make doc/core_layout.png``, which runs the script with ``--png`` and
 KLayout's Python module and the PDK's layer properties.
@@ -100,7 +100,7 @@ where the core's nets are joined. The core's ports are labelled on met4.
 =========
 
 The figures below come from ``make layout`` and ``signoff run
-signoff/copiers.toml`` in the full run of the README (commit 28f85c4). The
+signoff/copiers.toml`` in the CI run of the README (commit 2a62280). The
 device counts give the netlist's elements and the devices that Magic
 extracts (one a finger, with the M1 dummies, MIM capacitors apart).
 
@@ -115,10 +115,10 @@ extracts (one a finger, with the M1 dummies, MIM capacitors apart).
      - DRC
      - LVS
    * - ncopier
-     - 121.32 x 82.59
-     - 9954
-     - 82, 101
-     - 809.8
+     - 129.00 x 89.80
+     - 11512
+     - 89, 112
+     - 1017.0
      - clean
      - match
    * - pcopier
@@ -136,7 +136,7 @@ extracts (one a finger, with the M1 dummies, MIM capacitors apart).
      - clean
      - match
    * - core
-     - 375.01 x 148.01
+     - 390.37 x 148.01
      - not checked
      -
      -
@@ -154,14 +154,14 @@ bench at tt). The couplings of G to its switched lines come out equal.
      - Total (fF)
      - Largest couplings (fF)
    * - n-copier G
-     - 19.3
-     - VSSA 17.3, D 1.1, GSM 0.29, GSD 0.29
+     - 19.7
+     - VSSA 17.9, D 0.88, GSM 0.29, GSD 0.29
    * - n-copier GSM
-     - 15.3
-     - VSSA 4.3, H 3.4, SMPB 2.7, VDDD 2.0
+     - 16.8
+     - VSSA 4.5, H 4.0, SMPB 2.9, VDDD 2.3
    * - n-copier GSD
-     - 11.2
-     - VSSA 3.2, VDDD 2.1, H 1.9, SMP 1.1
+     - 12.1
+     - VSSA 3.3, VDDD 2.5, H 1.9, SMP 1.2
    * - p-copier G
      - 5.2
      - VSSA 2.9, VDDA 1.1, F 0.41, SMPB 0.30, SMP 0.29
@@ -170,8 +170,8 @@ bench at tt). The couplings of G to its switched lines come out equal.
      - VSSA 39.3, H 1.9, VN2 1.2
 
 The output impedance and the held currents of the same run at tt, with the
-row's 125 C, are given below. The schematic read 3.6 to 4.2 MOhm in the first cut, so the
-row is open on the circuit (failure note 5.4).
+row's 125 C, are given below. At tt the p-copier now sets the row, and at
+ss_hot the n-copier (failure note 5.4).
 
 .. list-table::
    :header-rows: 1
@@ -179,11 +179,11 @@ row is open on the circuit (failure note 5.4).
    * - Figure
      - Extracted
    * - zout_ncopier_mohm
-     - 4.262
+     - 32.532
    * - zout_pcopier_mohm
      - 21.639
    * - n-copier held current at 0, 18 and 36 uA (uA)
-     - -0.244, 17.815, 35.858
+     - -0.524, 17.549, 35.632
    * - p-copier held current at 0, 18 and 36 uA (uA)
      - -0.042, -18.054, -36.100
 

@@ -21,8 +21,8 @@ The budget of Section 5.2 of the architecture is 11 nA a copy and 3 nA for
 the conveyor, referred to IIN. The floor that M1's own channel noise sets at
 these operating points is the M1 column.
 
-The next table gives the parts of the full run of the README (commit
-28f85c4). All figures are in nA rms.
+The next table gives the parts of the CI run of the README (commit
+2a62280). All figures are in nA rms.
 
 .. list-table::
    :header-rows: 1
@@ -36,37 +36,37 @@ The next table gives the parts of the full run of the README (commit
      - Copy
      - Copy at full scale
    * - n-copier, tt
-     - 145.2
-     - 25.4
-     - 15.9
-     - 21.3
-     - 3.0
-     - 149.8
-     - 232.6
-   * - n-copier, ss_hot
-     - 124.4
-     - 24.4
-     - 14.9
-     - 20.1
-     - 2.9
-     - 129.2
-     - 196.6
-   * - n-copier, ff_cold
-     - 167.3
-     - 25.5
-     - 16.9
-     - 22.9
+     - 139.1
+     - 18.2
+     - 16.2
+     - 20.5
      - 3.1
-     - 171.7
-     - 267.4
+     - 142.7
+     - 223.3
+   * - n-copier, ss_hot
+     - 118.5
+     - 17.4
+     - 15.3
+     - 19.4
+     - 3.0
+     - 122.3
+     - 189.2
+   * - n-copier, ff_cold
+     - 161.4
+     - 18.5
+     - 17.3
+     - 22.0
+     - 3.2
+     - 164.8
+     - 258.1
    * - n-copier, ss_cold
-     - 151.4
-     - 23.5
-     - 16.9
-     - 23.4
-     - 3.4
-     - 156.0
-     - 246.9
+     - 141.8
+     - 17.0
+     - 17.2
+     - 22.2
+     - 3.5
+     - 145.6
+     - 232.7
    * - p-copier, tt
      - 126.5
      - 21.0
@@ -100,15 +100,15 @@ The next table gives the parts of the full run of the README (commit
      - 95.2
      - 127.7
 
-The conveyor adds 4.36, 4.07, 4.64 and 4.43 nA referred to IIN at tt,
-ss_hot, ff_cold and ss_cold (5.33, 4.86, 5.69 and 5.27 nA at 10 uA).
+The conveyor adds 4.41, 4.14, 4.70 and 4.47 nA referred to IIN at tt,
+ss_hot, ff_cold and ss_cold (5.41, 4.98, 5.78 and 5.32 nA at 10 uA).
 
 The regulation amplifiers and their Vds1 references dominate every copy,
-9 to 15 times the budget. M1 alone already sits at 14 to 23 nA, above the
+9 to 15 times the budget. M1 alone already sits at 14 to 22 nA, above the
 11 nA budget, as finding R16 of the design review predicted. The SNDR that
 these parts imply, with the copies weighted through the cycles as in
-Section 5.2 and the conveyor, quantisation and distortion added, is 31.7,
-33.3, 30.2 and 32.3 dB at tt, ss_hot, ff_cold and ss_cold, against the
+Section 5.2 and the conveyor, quantisation and distortion added, is 31.9,
+33.6, 30.4 and 32.7 dB at tt, ss_hot, ff_cold and ss_cold, against the
 52 dB row. The rows noise_ncopier, noise_pcopier and noise_conveyor stand
 in the pending list with these figures.
 
@@ -124,8 +124,9 @@ low side by about a quarter.
 
 The supply current of each block was taken from VDDA over one conversion by
 ``make bench-review BENCH=review_power CORNER=tt`` on the schematic at
-commit 28f85c4, with IIN = 9.31 uA. The row's own figure is that of adc_dc
-with the copiers extracted, 0.4022 mW in the full run.
+commit 28f85c4, before the n-copier's folded amplifier, with IIN = 9.31 uA.
+The row's own figure is that of adc_dc with the copiers extracted, 0.3999 mW
+in the CI run (commit 2a62280), which meets the 0.4 mW row by 0.1 uW.
 
 .. list-table::
    :header-rows: 1
@@ -153,4 +154,5 @@ with the copiers extracted, 0.4022 mW in the full run.
      - 0.4018
 
 The reference is the largest block after the core, and no attempt has yet
-been made on its current. The row misses by 2.2 uA.
+been made on its current. The margin of the power row is too small to
+carry any added current.

@@ -41,44 +41,44 @@ doc/.
 
 ## 2 Results
 
-The table gives every row of the specification with the run that made its figure. The full run
-is `make signoff` at commit 28f85c4 (2026-12-22), which runs signoff/copiers.toml and then
-signoff/melsi.toml: 37 minutes of wall time and 178 CPU minutes on 8 cores, with other work on
-the machine. It ended in SIGNOFF FAIL for both configurations before this pending list was
-written; every row that fails stands in signoff/pending. "Extracted" means that the copier core
-(CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the other
-blocks from their netlists; "schematic" means every block from its netlist. Figures in bold
-miss their limit. The model, the control's bench and the flow are not built yet.
+The table gives every row of the specification with the run that made its figure. The run is
+.ci/run in a fresh clone at commit 2a62280 (2026-12-22), which ran `make test`: pytest, then
+signoff/copiers.toml and signoff/melsi.toml. Both configurations ended in SIGNOFF OPEN, so every
+row that fails stands in signoff/pending; neither is signed off. "Extracted" means that the
+copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
+other blocks from their netlists; "schematic" means every block from its netlist. Figures in
+bold miss their limit. The model, the control's bench and the flow are not built yet.
 
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
-| dc_codes_tt | at most 2 LSB | **6.21** LSB | tt | extracted | full run | missed |
-| dc_codes | at most 2 LSB | **6.21**, **3.99**, 1.93, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
-| power | at most 0.4 mW | **0.4022** mW | tt | extracted | full run | missed |
-| dc_codes_500k (stretch) | at most 2 LSB | 64.9 LSB | tt, 16 MHz | extracted | full run | missed |
-| transfer | at most 0.5 LSB | **6.13**, **14.7**, **3.78**, **584** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
-| zout | at least 30 MOhm | **4.26**, **4.45**, **3.84**, **4.45** MOhm | each corner at 125 C | extracted | full run | missed |
-| zout_drawn | at least 30 MOhm | **4.26**, **4.45**, **3.84**, **4.45** MOhm | each corner at 125 C | extracted | full run (copiers) | missed |
-| drc, lvs (copier core) | clean, match | clean, match | | drawn | full run (copiers) | met |
-| copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
-| conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | full run | met |
-| level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | full run | met |
-| level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | full run | missed |
-| reference | at most 0.25 LSB | 0.159, 0.146, 0.188, 0.146 LSB | each corner at 125 C | schematic | full run | met |
-| noise_ncopier (own) | at most 11 nA | **149.8**, **129.2**, **171.7**, **156.0** nA | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
-| noise_pcopier (own) | at most 11 nA | **131.1**, **103.2**, **164.6**, **95.2** nA | tt, ss_hot, ff_cold, ss_cold | extracted | full run | missed |
-| noise_conveyor (own) | at most 3 nA | **4.36**, **4.07**, **4.64**, **4.43** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | full run | missed |
+| dc_codes_tt | at most 2 LSB | **5.90** LSB | tt | extracted | CI run | missed |
+| dc_codes | at most 2 LSB | **5.90**, **5.37**, 1.81, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| power | at most 0.4 mW | 0.3999 mW | tt | extracted | CI run | met, by 0.1 uW |
+| dc_codes_500k (stretch) | at most 2 LSB | 73.4 LSB | tt, 16 MHz | extracted | CI run | missed |
+| transfer | at most 0.5 LSB | **8.54**, **16.8**, **5.89**, **731** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| zout | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run | missed |
+| zout_drawn | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run (copiers) | missed |
+| drc, lvs (copier core) | clean, match | clean, match | | drawn | CI run (copiers) | met |
+| copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | met |
+| level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | met |
+| level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | missed |
+| reference | at most 0.25 LSB | 0.159, 0.146, 0.188, 0.146 LSB | each corner at 125 C | schematic | CI run | met |
+| noise_ncopier (own) | at most 11 nA | **142.7**, **122.3**, **164.8**, **145.6** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| noise_pcopier (own) | at most 11 nA | **131.1**, **103.2**, **164.6**, **95.2** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| noise_conveyor (own) | at most 3 nA | **4.41**, **4.14**, **4.70**, **4.47** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | CI run | missed |
 | sndr, sndr_55 (stretch) | at least 52 dB, 55 dB | not built | | model | | open |
 | agreement | at most 1 LSB | not built | | model | | open |
 | logic_bench, logic_checks, logic_reset | 0 failures, 100 checks, 0 unknowns | not built | | | | open |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 violations | not built | | | | open |
 
-Both planted faults were caught in the full run: the grounded conveyor compensation by the
-converter's configuration, and the dummy's gate on the switch line by LVS of the copiers.
+In zout, the n-copier reads 32.5, 18.5, 27.0 and 18.5 MOhm and the p-copier 21.6, 18.6, 18.7 and
+18.6 MOhm. Both planted faults were caught in the CI run: the grounded conveyor compensation by
+the converter's configuration, and the dummy's gate on the switch line by LVS of the copiers.
 
 On the schematic the converter does better at typical, and the gap is the drawn copiers'
 signal-dependent held current (doc/failures.rst, note 5.6). The next table gives those runs, each
-one bench at one corner.
+one bench at one corner, at commits before the n-copier's folded regulation amplifier.
 
 | Figure | Corner | Source | Run |
 |---|---|---|---|
@@ -136,12 +136,14 @@ OPEN has failures that all stand in signoff/pending.
 ## 5 CI
 
 .ci/run installs make and the Python packages, checks that every tool above is present, and runs
-`make test`. Every bench of a configuration runs at once on 8 cores. The last CI run on record, on the commits up to 188c3c3, took
-1290 s (21.5 minutes) of wall time and failed on rows that were not yet in the pending list.
+`make test`. Every bench of a configuration runs at once on 8 cores. At commit 2a62280 .ci/run took
+1769 s (29.5 minutes) of wall time in a fresh clone with an empty HOME, and exited 0 with SIGNOFF
+OPEN for both configurations. The converter's configuration took 1489 s of it.
 
-The longest run of each bench in the full run and in an earlier full run at commit 6920855, both
-with every bench running at once, is given below. Each bench's time-out in signoff/melsi.toml is
-at least twice that figure.
+The longest run of each bench with every bench running at once is given below, the larger of the
+CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
+bench's time-out in signoff/melsi.toml is at least twice that figure. The CI run alone gave adc_dc
+10.5, transfer 12.4, loops 2.6, zout 2.6, levels 1.2, refdroop 1.5 and noise 0.2 minutes.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
 |---|---|---|---|
