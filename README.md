@@ -138,7 +138,9 @@ OPEN has failures that all stand in signoff/pending.
 .ci/run installs make and the Python packages, checks that every tool above is present, and runs
 `make test`. Every bench of a configuration runs at once on 8 cores. At commit 2a62280 .ci/run took
 1769 s (29.5 minutes) of wall time in a fresh clone with an empty HOME, and exited 0 with SIGNOFF
-OPEN for both configurations. The converter's configuration took 1489 s of it.
+OPEN for both configurations. The converter's configuration took 1489 s of it. A second run on
+the commit that took its figures into this file and the pending list took 1677 s (28.0 minutes)
+and ended the same way.
 
 The longest run of each bench with every bench running at once is given below, the larger of the
 CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
