@@ -232,8 +232,9 @@ sections of the plan.
      - blocks CI
      - The whole-circuit run keeps a 5 ns step limit and uses KLU with a
        relaxed truncation-error factor, checked against a run at tight
-       tolerances (failure note 2.4); about 5 CPU minutes at tt. Time-outs
-       are twice each bench's time under full CI load.
+       tolerances (failure note 2.4); 310 s of CPU at tt in that note's
+       run. Time-outs are at least twice each bench's longest run under
+       full CI load (README, Section 5).
      - adc_dc; the timed clean-clone run in the README
    * - R18
      - The sizing tools were planned after the copier redesign they drive.
@@ -269,7 +270,9 @@ CORNER=corner`` at commit 28f85c4. Slow and cold is the specification's
 ss_cold. The crossings are fast and hot at 1.62 V (ff_hot_low), slow and
 hot with low resistance and capacitance (ss_hot_rclow), and fast and cold
 with high resistance and capacitance (ff_cold_rchigh). The levels bench ran
-without mismatch. No block stopped working, so no row was added.
+without mismatch. No block stopped working, so no row was added. These
+runs predate the n-copier's folded regulation amplifier (commit 2a62280),
+and the loops bench was not run again at the crossings after it.
 
 .. list-table::
    :header-rows: 1

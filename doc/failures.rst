@@ -385,7 +385,8 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    ========  ===================  ===================
 
    The whole-converter bench at tt (``signoff sim review/review.toml adc_dc
-   --corner tt``) read 0.33 LSB of code error and 0.4005 mW. Open: level2
+   --corner tt``, commit 2634950) read 0.33 LSB of code error and
+   0.4005 mW. Open: level2
    at ss_cold, where the source units need more area without their triode
    charge on X2.
 
@@ -477,9 +478,11 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    quiet, and signal spines stand to the left, which left 33, 26, 16 and
    11 fF and gave 23 deg. Even half of that wiring gave 35 deg in a trial
    on the extracted netlist, so the Miller capacitor XCC was raised from
-   35 to 72 fF (w = l = 6 um). The loops bench then read 47.5 deg at tt
-   (worst loop, sample at 36 uA), 58.1 deg at ss_hot and 48.4 deg at
-   ss_cold, with the crossover at 15 to 22 MHz at tt. Open: ff_cold reads
+   35 to 72 fF (w = l = 6 um). The loops bench (``signoff sim
+   signoff/melsi.toml loops --corner C``, tt at commit f653b87, ss_hot and
+   ss_cold at commit 615e4ea) then read 47.5 deg at tt (worst loop, sample
+   at 36 uA), 58.1 deg at ss_hot and 48.4 deg at ss_cold in the p-copier's
+   regulation loop, with the crossover at 15 to 22 MHz at tt. Open: ff_cold reads
    43.0 deg (sample at 0 uA), and the sensing loop at 36 uA reads 43.8 deg
    at ss_hot and 40.3 deg at ss_cold (42.1 deg at ss_hot before the fix).
 
@@ -493,15 +496,17 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    holds -0.251, 17.793 and 35.839 uA for 0, 18 and 36 uA, and the
    p-copier -0.193, -18.236 and -36.270 uA. The error now moves by
    +90 nA and -77 nA over the range, against +13 nA and -10 nA on the
-   schematic. Open: the charge that the memory switches leave on the
-   stored gate follows the signal once the switched lines carry their
-   wiring (5.1 to 5.3). The whole converter at tt reads 5.30 LSB with the
+   schematic (``signoff sim review/review.toml zout --corner tt``, 27 C,
+   same commit). Open: the cause has not been shown. The suspect is the
+   charge that the memory switches leave on the stored gate once the
+   switched lines carry their wiring (5.1 to 5.3). The whole converter at tt reads 5.30 LSB with the
    drawn core (``signoff sim signoff/melsi.toml adc_dc --corner tt``,
    commit 1cba047), against 0.40 LSB on the schematic (commit 188c3c3).
 
    The p-copier's F carries 44 fF of wiring and G only 5 fF, so the split of
    the switch charge was suspected first (note 5.3). With XCF at 3 x 3 um
-   and at 2 x 2 um in place of 4.8 x 4.8 um the same zout run at 27 C read
+   and at 2 x 2 um in place of 4.8 x 4.8 um (commit 28f85c4 otherwise) the
+   same zout run at 27 C read
    -0.194, -18.241 and -36.280 uA, and -0.193, -18.240 and -36.282 uA,
    against -0.193, -18.236 and -36.270 uA. F is held by the follower, so
    its capacitance does not set the split, and XCF was left as it is.
