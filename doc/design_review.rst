@@ -305,3 +305,23 @@ and the loops bench was not run again at the crossings after it.
 
 The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
 0.7 deg above the row's limit.
+
+5 Findings from the converter in use
+====================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 34 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - U1
+     - No document gave the pins' sources, the IIN capacitance, the
+       supply of the power row, the invalid words after reset, or dc_codes
+       at ff_cold beyond adc_dc's levels.
+     - misleads the user
+     - Written into the README's pin table and results table.
+     - README, Sections 1 and 2

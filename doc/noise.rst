@@ -126,7 +126,9 @@ The supply current of each block was taken from VDDA over one conversion by
 ``make bench-review BENCH=review_power CORNER=tt`` on the schematic at
 commit 28f85c4, before the n-copier's folded amplifier, with IIN = 9.31 uA.
 The row's own figure is that of adc_dc with the copiers extracted, 0.3999 mW
-in the CI run (commit 2a62280), which meets the 0.4 mW row by 0.1 uW.
+in the CI run (commit 2a62280), which meets the 0.4 mW row by 0.1 uW. The
+row counts VDDA alone; VDDD of the analog top (switch drivers, comparator
+latches, bootstrap drivers) is not included.
 
 .. list-table::
    :header-rows: 1

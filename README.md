@@ -39,6 +39,24 @@ eleventh digit is taken in periods 0 and 1 of the next conversion, and the contr
 digits into S = 2S + P + Q. The architecture, the review table and the failure notes are in
 doc/.
 
+### Pins, and the sources the rows are taken with
+
+| Pin | What it is | Source in the benches |
+|---|---|---|
+| IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop fails the 45 deg row at tt |
+| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA | 18 uA through 10 MOhm (adc_dc, transfer, refdroop); with 100 fF beside it in loops |
+| IBIAS | bias, a 5 uA sink | 5 uA through 10 MOhm (every bench) |
+| CLK | 8 MHz clock, 32 periods a conversion | 50 Ohm, 1 ns edges |
+| RST_N | reset, active low | released 24.5 clock periods (3.06 us) after both supplies start a 1 us ramp from 0 V (adc_dc) |
+| VDDA, VDDD | 1.62 to 1.98 V | 1 Ohm |
+| DOUT[11:0], DRDY, ERR | the word, its strobe, and the control's error flag | |
+
+The words of the first two conversions after reset are not valid, although DRDY is asserted
+for them, and must be discarded, as adc_dc does. The start-up conversion refreshes the
+references in every PH1 and PH2: with the supplies already up its word read 8.7 to 75 LSB off
+the next word across the corners, and 702 LSB off after a 20 ns supply ramp; after a 20 ns ramp
+with RST_N released 0.3 us later, the second word was also 83 LSB off.
+
 ## 2 Results
 
 The table gives every row of the specification with the run that made its figure. The run is
@@ -52,8 +70,8 @@ bold miss their limit. The model, the control's bench and the flow are not built
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
 | dc_codes_tt | at most 2 LSB | **5.90** LSB | tt | extracted | CI run | missed |
-| dc_codes | at most 2 LSB | **5.90**, **5.37**, 1.81, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
-| power | at most 0.4 mW | 0.3999 mW | tt | extracted | CI run | met, by 0.1 uW |
+| dc_codes | at most 2 LSB | **5.90**, **5.37**, **2.76**, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run, except ff_cold: 2.76 LSB is a whole-converter run outside the benches, with adc_dc's sources and eight levels spread evenly over 0 to 10 uA; adc_dc's own eight levels give 1.81 LSB there, which holds for those levels only | missed, ff_cold too |
+| power | at most 0.4 mW | 0.3999 mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included | tt | extracted | CI run | met, by 0.1 uW |
 | dc_codes_500k (stretch) | at most 2 LSB | 73.4 LSB | tt, 16 MHz | extracted | CI run | missed |
 | transfer | at most 0.5 LSB | **8.54**, **16.8**, **5.89**, **731** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | zout | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run | missed |
