@@ -325,3 +325,10 @@ The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
      - misleads the user
      - Written into the README's pin table and results table.
      - README, Sections 1 and 2
+   * - U2
+     - No bench looked at device terminal voltages; the n-copier's
+       bootstraps put up to 3.4 V across 1.8 V devices.
+     - wears out the switches
+     - The stress bench and terminal_volts row. Five bootstrap redesigns
+       each worsened a converter row; still open (failure note 5.7).
+     - stress (ff_cold, -40 and 125 C)

@@ -511,3 +511,54 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    against -0.193, -18.236 and -36.270 uA. F is held by the follower, so
    its capacitance does not set the split, and XCF was left as it is.
 
+5.7 Bootstrap devices above the supply
+   The stress bench (whole converter from reset release, copier core
+   drawn, ff, 1.98 V) read 3.27 V at -40 C and 3.41 V at 125 C against
+   1.98 V (``signoff sim signoff/melsi.toml stress --corner ff_cold``,
+   commit 31ecc16). Cause: the n-copier's top-plate switch XBM3 (and XBD3
+   in the dummy's bootstrap) took its gate from the ground-referred phase
+   line while its source rode on the boosted plate, and the pull-down's
+   shield XBM5 held up to 2.7 V while its source floated. Each attempt
+   below keeps the circuit of commit 31ecc16 but for the n-copier's
+   bootstraps, and was run as ``signoff sim signoff/melsi.toml BENCH
+   --corner C`` on that netlist and its drawing, against the CI run of
+   commit 2a62280 (dc_codes 5.90 tt, 5.37 ss_hot, 1.81 ff_cold; transfer
+   8.54 LSB tt; zout 18.53 MOhm ss_hot).
+
+   1. XBM3's gate on the bottom plate while on and on VDDD while off,
+      through an inverter from the pull-down's own node; the shield's
+      source held at VDDD. The bootstrap's steady states are within VDDD.
+      On the turn-off edge XBM5 still sees H plus 0.3 to 0.5 V, and H
+      reaches 1.4 to 1.8 V in the first conversion: 2.10 V at -40 C and
+      2.28 V at 125 C (the p-copier's GC and G reach 2.13 V). dc_codes read 3.36 LSB at tt, but transfer 10.17
+      LSB at tt. Left out. The schematic's transfer was 2.40 LSB against
+      1.85 (``review/review.toml``, tt).
+   2. As 1, with the pull-down taken first to the bottom plate. XBM5's edge
+      went (2.13 and 2.12 V, set by the p-copier), but the copier lost its
+      held current: transfer 499.6 LSB and dc_codes 71.9 LSB at tt. Left
+      out.
+   3. As 1, with XBM3's gate driven by an inverter from SMP whose low side
+      is the bottom plate, so that it switches with the phase line as
+      before. Schematic transfer 0.70 LSB at tt; drawn, transfer 7.61 and
+      dc_codes 5.46 LSB at tt. The drawing reflowed around the longer row,
+      H reached G through 0.223 fF against 0.092, and zout fell to 15.65
+      MOhm at ss_hot. Left out.
+   4. The circuit of 3, its drive devices listed ahead of the bootstrap's
+      own so that they are drawn at the row's end: zout 18.63 MOhm at
+      ss_hot (the n-copier 20.33), 21.64 at tt. In ``signoff run
+      signoff/melsi.toml``: stress 2.15 V at -40 C and 2.21 V at 125 C
+      (XBM5 on the turn-off edge of the first conversion, then the
+      p-copier's GC and G, and the hold path's HTG); transfer 8.10, 17.86,
+      4.97 and 751 LSB; copier_pm unchanged; but dc_codes 4.98 at tt, 6.46
+      at ss_hot and 2.53 at ff_cold, where the row held. Left out.
+   5. The drawing of 4 with XBM9 and XBD9 twice as wide, and, apart, with
+      XBM10 and XBD10 at l = 0.5: dc_codes 6.15 and 5.73 LSB at ss_hot,
+      3.04 and 3.38 LSB at ff_cold. Left out.
+
+   Open: the bootstraps are those of commit 31ecc16, and terminal_volts
+   stands in the pending list. The steady states of attempts 3 and 4 are
+   within the supply; what they miss is a converter figure that moves by
+   more than a tenth with the charge that the new drive leaves on G and
+   with the drawing (note 5.6). Still above 1.98 V: XBM5 on the turn-off edge
+   while H is above about 1.3 V (attempts 1, 3 and 4), the p-copier's GC
+   and G just after reset release, and the hold path's HTG.

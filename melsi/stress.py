@@ -31,6 +31,11 @@ GROUND = "0"
 PAIRS = (("gs", "gate", "source"), ("gd", "gate", "drain"), ("ds", "drain", "source"))
 SHOWN = 12
 
+# the copiers' memory-switch lines, which must switch in every conversion
+# for the run to show a converter at work
+SWITCH_LINES = ("xdut.mn1", "xdut.mn1b", "xdut.mn2", "xdut.mn2b", "xdut.mp3", "xdut.mp3b")
+CONVERSIONS = 3
+
 
 @dataclass
 class Device:
@@ -130,7 +135,7 @@ def included(deck_text):
 
 def saved_nodes(devices):
     nodes = {node for device in devices for node in (device.drain, device.gate, device.source)}
-    return sorted(nodes - {GROUND})
+    return sorted((nodes | set(SWITCH_LINES)) - {GROUND})
 
 
 # ----------------------------------------------------------------------------
@@ -208,6 +213,20 @@ def worst_stress(devices, vectors, start):
     return sorted(results, key=lambda stress: stress.volts, reverse=True)
 
 
+def check_switching(vectors, start, swing):
+    """Each memory-switch line must rise through mid-supply in every conversion."""
+    time = vectors["time"]
+    window = time >= start
+    for line in SWITCH_LINES:
+        if line not in vectors:
+            raise BenchError(f"the run saved no node {line}")
+        high = vectors[line][window] > swing / 2
+        rises = int(np.count_nonzero(high[1:] & ~high[:-1]))
+        if rises < CONVERSIONS:
+            raise BenchError(f"{line} rose {rises} times after reset release, fewer than the "
+                             f"{CONVERSIONS} conversions: the converter did not run")
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -250,7 +269,9 @@ def main(folder, header, cells_path):
 
     output = run_ngspice(folder, "stress", fill(template, header, cells_path, root, saved_nodes(devices)))
     start = printed_values(output, ["from_s"])["from_s"]
-    results = worst_stress(devices, read_binary_raw(Path(folder) / "stress.raw"), start)
+    vectors = read_binary_raw(Path(folder) / "stress.raw")
+    check_switching(vectors, start, float(os.environ["SIGNOFF_VDD"]))
+    results = worst_stress(devices, vectors, start)
 
     print(f"worst terminal pairs from reset release at {start * 1e6:.4f} us")
     print(table(results))

@@ -144,3 +144,26 @@ def test_truncated_raw_is_refused(tmp_path):
 def test_missing_raw_is_refused(tmp_path):
     with pytest.raises(stress.BenchError):
         stress.read_binary_raw(tmp_path / "none.raw")
+
+
+# ----------------------------------------------------------------------------
+# A converter at work
+# ----------------------------------------------------------------------------
+
+def switching(rises):
+    time = np.linspace(0, 10e-6, 2001)
+    vectors = {"time": time}
+    for line in stress.SWITCH_LINES:
+        vectors[line] = 1.8 * (np.sin(2 * np.pi * rises * time / 10e-6) > 0)
+    return vectors
+
+
+def test_switching_lines_pass():
+    stress.check_switching(switching(stress.CONVERSIONS + 1), 0.0, 1.8)
+
+
+def test_stuck_line_is_refused():
+    vectors = switching(stress.CONVERSIONS + 1)
+    vectors["xdut.mn2"] = np.zeros_like(vectors["time"])
+    with pytest.raises(stress.BenchError, match="did not run"):
+        stress.check_switching(vectors, 0.0, 1.8)

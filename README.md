@@ -79,6 +79,7 @@ bold miss their limit. The model, the control's bench and the flow are not built
 | drc, lvs (copier core) | clean, match | clean, match | | drawn | CI run (copiers) | met |
 | copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | met |
+| terminal_volts (own) | at most 1.98 V | **3.27**, **3.41** V | ff_cold at -40 C and 125 C | extracted | `signoff sim signoff/melsi.toml stress --corner ff_cold`, commit 31ecc16 | missed |
 | level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | met |
 | level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | missed |
 | reference | at most 0.25 LSB | 0.159, 0.146, 0.188, 0.146 LSB | each corner at 125 C | schematic | CI run | met |
@@ -174,6 +175,7 @@ bench's time-out in signoff/melsi.toml is at least twice that figure. The CI run
 | levels | 80 (20 samples a corner) | 2.5 | 6 |
 | refdroop | 4 | 2.5 | 6 |
 | noise | 4 | 0.25 | 2 |
+| stress | 2 (ff_cold at -40 C and 125 C) | 3 | 12 |
 
 ## 5 Files
 
