@@ -51,7 +51,9 @@ ACTL  [dclk dclkd dclkm drst dp dq]
 +  dt1s dt1c dt2s dt2i dcvd dr1s dr1r dr1d dr2s dr2r dr2d drid
 +  dcvon dcen dstb ddrdy derr
 +  dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] control
-.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/melsi_control.vvp"]
+* ngspice lowers the case of a model's string parameters, so the compiled
+* control is copied into the run's folder and named from there
+.model control d_cosim simulation="ivlng" sim_args=["./melsi_control.vvp"]
 AOUT  [dmn1 dmn1b dmn2 dmn2b dmp3 dmp3b dma1 dma1b dma2 dma2b
 +      dt1s dt1c dt2s dt2i dcvd dr1s dr1r dr1d dr2s dr2r dr2d drid
 +      dcvon dcen dstb ddrdy derr

@@ -97,6 +97,17 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    the old settings gave 0.67 LSB and chgtol 1e-16 with the new settings
    0.89 LSB. The runs are on the schematic of commit 545f035.
 
+2.5 Stress bench without its control
+   In a run without the compiled control, and in the CI run of commit
+   3f2a876 from a folder whose name has capitals, d_cosim found no file
+   and every phase line stayed low. The first run read 1.98 V, as if met.
+   Cause: ngspice lowers the case of a model's string parameters, so an
+   absolute path to the compiled control fails wherever it has capitals.
+   Fix: the bench copies the control into its run folder and names it
+   from there, and it refuses a run in which any memory-switch line does
+   not rise in every conversion. The CI run of commit 3f2a876 failed on
+   that check, and so did not count.
+
 3 Copiers
 =========
 

@@ -14,6 +14,7 @@ and $SIGNOFF_NETLIST.
 """
 
 import os
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +25,7 @@ from melsi import netlist
 from melsi.loops import BenchError, printed_values, run_ngspice
 
 DECK = Path("benches/stress.sp")
+CONTROL = Path("build/rtl/melsi_control.vvp")
 TOP = "XDUT"
 TOP_CELL = "melsi"
 CORE_CELL = "core"
@@ -267,6 +269,10 @@ def main(folder, header, cells_path):
     cells = netlist.read_cells("\n".join(Path(path).read_text() for path in sources))
     devices = core_devices(cells, top_nodes(template))
 
+    control = Path(root) / CONTROL
+    if not control.is_file():
+        raise BenchError(f"no compiled control at {control} (make rtl)")
+    shutil.copy(control, Path(folder) / CONTROL.name)
     output = run_ngspice(folder, "stress", fill(template, header, cells_path, root, saved_nodes(devices)))
     start = printed_values(output, ["from_s"])["from_s"]
     vectors = read_binary_raw(Path(folder) / "stress.raw")
