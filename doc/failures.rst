@@ -105,8 +105,9 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    absolute path to the compiled control fails wherever it has capitals.
    Fix: the bench copies the control into its run folder and names it
    from there, and it refuses a run in which any memory-switch line does
-   not rise in every conversion. The CI run of commit 3f2a876 failed on
-   that check, and so did not count.
+   not rise in every conversion. The CI run of commit 3f2a876 was refused
+   by that check; the CI run of commit 3f62d79 reads 3.27 and 3.41 V, the
+   figures of the first run with the control.
 
 3 Copiers
 =========

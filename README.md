@@ -65,7 +65,9 @@ signoff/copiers.toml and signoff/melsi.toml. Both configurations ended in SIGNOF
 row that fails stands in signoff/pending; neither is signed off. "Extracted" means that the
 copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
 other blocks from their netlists; "schematic" means every block from its netlist. Figures in
-bold miss their limit. The model, the control's bench and the flow are not built yet.
+bold miss their limit. The model, the control's bench and the flow are not built yet. The CI run
+of commit 3f62d79 (2026-12-23), with the same circuits and drawing, gave the same figure for every
+row to the digits shown, and the figures of terminal_volts, the bench added since.
 
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
@@ -79,7 +81,7 @@ bold miss their limit. The model, the control's bench and the flow are not built
 | drc, lvs (copier core) | clean, match | clean, match | | drawn | CI run (copiers) | met |
 | copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | met |
-| terminal_volts (own) | at most 1.98 V | **3.27**, **3.41** V | ff_cold at -40 C and 125 C | extracted | `signoff sim signoff/melsi.toml stress --corner ff_cold`, commit 31ecc16 | missed |
+| terminal_volts (own) | at most 1.98 V | **3.27**, **3.41** V | ff_cold at -40 C and 125 C | extracted | CI run of commit 3f62d79 | missed |
 | level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | met |
 | level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | missed |
 | reference | at most 0.25 LSB | 0.159, 0.146, 0.188, 0.146 LSB | each corner at 125 C | schematic | CI run | met |
@@ -159,11 +161,12 @@ OPEN has failures that all stand in signoff/pending.
 1769 s (29.5 minutes) of wall time in a fresh clone with an empty HOME, and exited 0 with SIGNOFF
 OPEN for both configurations. The converter's configuration took 1489 s of it. A second run on
 the commit that took its figures into this file and the pending list took 1677 s (28.0 minutes)
-and ended the same way.
+and ended the same way. At commit 3f62d79, with the stress bench added, .ci/run took 1768 s (29.5
+minutes), exited 0 and ended in SIGNOFF OPEN for both configurations.
 
 The longest run of each bench with every bench running at once is given below, the larger of the
 CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
-bench's time-out in signoff/melsi.toml is at least twice that figure. The CI run alone gave adc_dc
+bench's time-out in signoff/melsi.toml is at least twice that figure; the stress bench's figure is from the CI run of commit 3f62d79. The CI run alone gave adc_dc
 10.5, transfer 12.4, loops 2.6, zout 2.6, levels 1.2, refdroop 1.5 and noise 0.2 minutes.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
@@ -175,7 +178,7 @@ bench's time-out in signoff/melsi.toml is at least twice that figure. The CI run
 | levels | 80 (20 samples a corner) | 2.5 | 6 |
 | refdroop | 4 | 2.5 | 6 |
 | noise | 4 | 0.25 | 2 |
-| stress | 2 (ff_cold at -40 C and 125 C) | 3 | 12 |
+| stress | 2 (ff_cold at -40 C and 125 C) | 2.6 | 12 |
 
 ## 5 Files
 
