@@ -542,8 +542,8 @@ Each note gives the failure as it was met in a run, its cause and the fix.
       source held at VDDD. The bootstrap's steady states are within VDDD.
       On the turn-off edge XBM5 still sees H plus 0.3 to 0.5 V, and H
       reaches 1.4 to 1.8 V in the first conversion: 2.10 V at -40 C and
-      2.28 V at 125 C (the p-copier's GC and G reach 2.13 V). dc_codes read 3.36 LSB at tt, but transfer 10.17
-      LSB at tt. Left out. The schematic's transfer was 2.40 LSB against
+      2.28 V at 125 C (the p-copier's GC and G reach 2.13 V). dc_codes
+      read 3.36 LSB at tt, but transfer 10.17 LSB at tt. Left out. The schematic's transfer was 2.40 LSB against
       1.85 (``review/review.toml``, tt).
    2. As 1, with the pull-down taken first to the bottom plate. XBM5's edge
       went (2.13 and 2.12 V, set by the p-copier), but the copier lost its
@@ -571,6 +571,7 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    stands in the pending list. The steady states of attempts 3 and 4 are
    within the supply; what they miss is a converter figure that moves by
    more than a tenth with the charge that the new drive leaves on G and
-   with the drawing (note 5.6). Still above 1.98 V: XBM5 on the turn-off edge
-   while H is above about 1.3 V (attempts 1, 3 and 4), the p-copier's GC
-   and G just after reset release, and the hold path's HTG.
+   with the drawing (note 5.6). Still above 1.98 V: XBM5 on the turn-off
+   edge while H is above about 1.3 V (attempts 1, 3 and 4), the p-copier's
+   GC and G just after reset release (2.14 V in the CI run of commit
+   3f62d79), and the hold path's HTG.

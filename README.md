@@ -43,7 +43,7 @@ doc/.
 
 | Pin | What it is | Source in the benches |
 |---|---|---|
-| IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop fails the 45 deg row at tt |
+| IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop failed the 45 deg row at tt (a loops run outside the benches) |
 | IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA | 18 uA through 10 MOhm (adc_dc, transfer, refdroop); with 100 fF beside it in loops |
 | IBIAS | bias, a 5 uA sink | 5 uA through 10 MOhm (every bench) |
 | CLK | 8 MHz clock, 32 periods a conversion | 50 Ohm, 1 ns edges |
@@ -53,9 +53,10 @@ doc/.
 
 The words of the first two conversions after reset are not valid, although DRDY is asserted
 for them, and must be discarded, as adc_dc does. The start-up conversion refreshes the
-references in every PH1 and PH2: with the supplies already up its word read 8.7 to 75 LSB off
-the next word across the corners, and 702 LSB off after a 20 ns supply ramp; after a 20 ns ramp
-with RST_N released 0.3 us later, the second word was also 83 LSB off.
+references in every PH1 and PH2. In whole-converter runs outside the benches (copiers extracted,
+adc_dc's sources otherwise), with the supplies already up its word read 8.7 to 75 LSB off the next
+word across the corners, and 702 LSB off after a 20 ns supply ramp; after a 20 ns ramp with RST_N
+released 0.3 us later, the second word was also 83 LSB off.
 
 ## 2 Results
 
