@@ -26,7 +26,8 @@ RDDD  vddd_s VDDD 1
 VCLK  clk_s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK  clk_s CLK 50
 
-* bench currents: IIN steps in mid-conversion, ahead of its sampling period
+* bench currents: IIN steps in mid-conversion, ahead of its sampling period;
+* IREF comes through 10 MOhm with 1 pF beside it, its source and line
 IIN   IIN 0 pwl(0 0 {tramp} 5u
 + {tstep+1*tconv} 5u    {tstep+1*tconv+10n} 5u
 + {tstep+2*tconv} 5u    {tstep+2*tconv+10n} 0.35u
@@ -41,6 +42,7 @@ RIN   IIN 0 5meg
 CIN   IIN 0 2p
 IREF  IREF 0 pwl(0 0 {tramp} 18u)
 RREF  IREF 0 10meg
+CREF  IREF 0 1p
 IBIAS IBIAS 0 pwl(0 0 {tramp} 5u)
 RBIAS IBIAS 0 10meg
 

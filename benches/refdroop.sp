@@ -1,13 +1,18 @@
-refdroop  --  reference refresh and droop from power-up over three conversions
+refdroop  --  reference refresh and droop from power-up over four conversions
 * ----------------------------------------------------------------------------
-* refdroop.sp  --  reference refresh and droop over three conversions
+* refdroop.sp  --  reference refresh and droop over four conversions
 * ----------------------------------------------------------------------------
 * Every gate starts discharged (uic) and the supplies ramp from zero. The
 * control runs in d_cosim and drives the reference through the phases block,
 * so refresh and make-before-break steering have their real edges. P and Q
 * come from the bench as the ideal decisions of r0 = 23.25 uA (IIN = 6.75 uA),
 * which use Ir1 in six cycles and Ir2 in five, the first and the last among
-* them. An ideal source holds SUM at V_IO in place of CP1's sensing loop.
+* them. Every second conversion takes 00 for its tenth digit in place of 11,
+* so the steering of both references in the last period follows the data
+* and alternates from one conversion to the next; that conversion last uses
+* the references in cycle 8. An ideal source holds SUM
+* at V_IO in place of CP1's sensing loop. IREF comes through 10 MOhm with
+* 1 pF beside it, the source device's drain and the line to the pin.
 
 * timing
 .param tclk  = {1/fclk}
@@ -15,7 +20,7 @@ refdroop  --  reference refresh and droop from power-up over three conversions
 .param trst  = {12.5*tclk}
 .param t0    = {13*tclk}
 .param tconv = {32*tclk}
-.param tstop = {t0 + 3*tconv + 2n}
+.param tstop = {t0 + 4*tconv + 4*tclk + 2n}
 
 * supplies through their source resistance
 VDDA  vdda_s 0 pwl(0 0 {tramp} {vdd})
@@ -30,6 +35,7 @@ RCLK  clk_s CLK 50
 * bench currents
 IREF  IREF 0 pwl(0 0 {tramp} 18u)
 RREF  IREF 0 10meg
+CREF  IREF 0 1p
 IBIAS IBIAS 0 pwl(0 0 {tramp} 5u)
 RBIAS IBIAS 0 10meg
 
@@ -39,9 +45,10 @@ VRST  RSTN 0 pwl(0 0 {trst} 0 {trst+1n} {vddd})
 * ----------------------------------------------------------------------------
 * Ideal decisions
 * ----------------------------------------------------------------------------
-* One conversion, repeated. Each value is set in the middle of its comparison
-* period (period 1 for d11, period 3k for d_k) and captured at the edge that
-* ends it: d1 .. d10 = 11 00 10 11 00 11 00 11 00 11, d11 = 00.
+* Two conversions, repeated. Each value is set in the middle of its
+* comparison period (period 1 for d11, period 3k for d_k) and captured at the
+* edge that ends it: d1 .. d9 = 11 00 10 11 00 11 00 11 00 and d11 = 00 in
+* both; d10 = 11 in the first and 00 in the second.
 
 VP    PIDEAL 0 pwl(0 {vddd}
 +  {1.5*tclk}  {vddd} {1.5*tclk + 0.3n}  0
@@ -54,7 +61,17 @@ VP    PIDEAL 0 pwl(0 {vddd}
 +  {24.5*tclk} 0      {24.5*tclk + 0.3n} {vddd}
 +  {27.5*tclk} {vddd} {27.5*tclk + 0.3n} 0
 +  {30.5*tclk} 0      {30.5*tclk + 0.3n} {vddd}
-+  {32*tclk}   {vddd}) r=0 td={t0}
++  {33.5*tclk} {vddd} {33.5*tclk + 0.3n} 0
++  {35.5*tclk} 0      {35.5*tclk + 0.3n} {vddd}
++  {38.5*tclk} {vddd} {38.5*tclk + 0.3n} 0
++  {41.5*tclk} 0      {41.5*tclk + 0.3n} {vddd}
++  {47.5*tclk} {vddd} {47.5*tclk + 0.3n} 0
++  {50.5*tclk} 0      {50.5*tclk + 0.3n} {vddd}
++  {53.5*tclk} {vddd} {53.5*tclk + 0.3n} 0
++  {56.5*tclk} 0      {56.5*tclk + 0.3n} {vddd}
++  {59.5*tclk} {vddd} {59.5*tclk + 0.3n} 0
++  {63.5*tclk} 0      {63.5*tclk + 0.3n} {vddd}
++  {64*tclk}   {vddd}) r=0 td={t0}
 VQ    QIDEAL 0 pwl(0 {vddd}
 +  {1.5*tclk}  {vddd} {1.5*tclk + 0.3n}  0
 +  {3.5*tclk}  0      {3.5*tclk + 0.3n}  {vddd}
@@ -66,7 +83,17 @@ VQ    QIDEAL 0 pwl(0 {vddd}
 +  {24.5*tclk} 0      {24.5*tclk + 0.3n} {vddd}
 +  {27.5*tclk} {vddd} {27.5*tclk + 0.3n} 0
 +  {30.5*tclk} 0      {30.5*tclk + 0.3n} {vddd}
-+  {32*tclk}   {vddd}) r=0 td={t0}
++  {33.5*tclk} {vddd} {33.5*tclk + 0.3n} 0
++  {35.5*tclk} 0      {35.5*tclk + 0.3n} {vddd}
++  {38.5*tclk} {vddd} {38.5*tclk + 0.3n} 0
++  {44.5*tclk} 0      {44.5*tclk + 0.3n} {vddd}
++  {47.5*tclk} {vddd} {47.5*tclk + 0.3n} 0
++  {50.5*tclk} 0      {50.5*tclk + 0.3n} {vddd}
++  {53.5*tclk} {vddd} {53.5*tclk + 0.3n} 0
++  {56.5*tclk} 0      {56.5*tclk + 0.3n} {vddd}
++  {59.5*tclk} {vddd} {59.5*tclk + 0.3n} 0
++  {63.5*tclk} 0      {63.5*tclk + 0.3n} {vddd}
++  {64*tclk}   {vddd}) r=0 td={t0}
 
 * ----------------------------------------------------------------------------
 * Bias, phases and reference

@@ -424,9 +424,9 @@ def copier_checks(p, name, spec, sampling, residue, held_in_transient):
 # ----------------------------------------------------------------------------
 
 REFERENCE_CONFIGS = {
-    # period 0: Ir1 refreshed against IREF
+    # period 1: Ir1 refreshed against IREF
     "refresh1": {"on": {"MA1", "MA2B", "R1R", "R2D"}, "loop": "G1", "drain": "D1", "idle": ("G2", "GD")},
-    # period 1: Ir2 refreshed
+    # period 2: Ir2 refreshed
     "refresh2": {"on": {"MA2", "MA1B", "R2R", "R1D"}, "loop": "G2", "drain": "D2", "idle": ("G1", "GD")},
     # every other period: the loop regulates the IREF dump
     "dump": {"on": {"MA1B", "MA2B", "R1D", "R2D", "RID"}, "loop": "GD", "drain": "DD", "idle": ("G1", "G2")},

@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # refdroop.py  --  reference variation over the refdroop bench's conversions
 # ----------------------------------------------------------------------------
-"""Reference variation of the refdroop bench, from Ir1 and Ir2 at period ends.
+"""Reference variation of the refdroop bench, from Ir1 and Ir2 at period ends
+over consecutive conversions.
 
 Run by signoff after each run of the deck, in the run's folder ($SIGNOFF_DIR).
 """
@@ -17,7 +18,7 @@ from melsi import waveforms
 LSB = 29.3e-9
 IR = 18e-6
 PERIODS = 32
-CONVERSIONS = 3
+CONVERSIONS = 4
 BEFORE_EDGE = 1e-9
 COLUMNS = ["v(clk)", "v(r1s)", "v(r1r)", "v(r1d)", "v(r2s)", "v(r2r)", "v(r2d)", "ir1", "ir2"]
 
@@ -50,19 +51,32 @@ def never_open(columns, label, names, start, vddd):
         raise BenchError(f"{label} steered nowhere at {instant:.6g} s")
 
 
-def refresh_periods(refresh):
-    """Indices of the periods whose end finds the refresh line high."""
-    return [int(index) for index in np.nonzero(refresh)[0]]
+def conversion_refreshes(label, refresh, count):
+    """Period of the first refresh of a reference in each whole conversion.
+
+    After reset the first conversion also refreshes in every PH1 or PH2, so
+    the conversions are counted from the first refresh and then every
+    PERIODS periods; a conversion is whole if the run reaches PERIODS periods
+    past its refresh. Any other refresh fails the bench.
+    """
+    every = [int(index) for index in np.nonzero(refresh)[0]]
+    if not every:
+        raise BenchError(f"{label} is never refreshed")
+    firsts = [every[0]] + [index for index in every if index >= every[0] + PERIODS]
+    firsts = [index for index in firsts if index + PERIODS <= len(refresh)]
+    if len(firsts) != count:
+        raise BenchError(f"{len(firsts)} whole conversions refresh {label}, {count} expected")
+    if any(b - a != PERIODS for a, b in zip(firsts, firsts[1:])):
+        raise BenchError(f"refreshes of {label} are not {PERIODS} periods apart")
+    return firsts
 
 
-def uses(lines, start):
-    """Periods of one conversion that end with Ir1, and with Ir2, on SUM."""
-    stop = start + PERIODS
-    uses1 = [index for index in range(start, stop) if lines["r1s"][index]]
-    uses2 = [index for index in range(start, stop) if lines["r2s"][index]]
-    if not uses1 or not uses2:
-        raise BenchError("a reference is never used in a conversion")
-    return uses1, uses2
+def last_use(label, steered, refresh):
+    """Last period before the next refresh that ends with the reference on SUM."""
+    used = [index for index in range(refresh + 1, refresh + PERIODS) if steered[index]]
+    if not used:
+        raise BenchError(f"{label} is never used in a conversion")
+    return used[-1]
 
 
 def spread_lsb(values):
@@ -71,53 +85,51 @@ def spread_lsb(values):
 
 
 def figures(columns, vddd):
-    """{name: value} of every figure of the bench."""
+    """{name: value} of every figure of the bench.
+
+    A reference's span is its value at the end of every period from the one
+    after its refresh to its last use on SUM. The figure pools both
+    references over the spans of every conversion after the first, so each
+    refresh step between them and the difference between Ir1 and Ir2 count.
+    """
     ends = period_ends(columns, vddd)
     lines = {name: high_at(columns, f"v({name})", ends, vddd) for name in ("r1s", "r1r", "r2s", "r2r")}
-    ir1 = np.array([waveforms.level_at(columns["time"], columns["ir1"], end) for end in ends])
-    ir2 = np.array([waveforms.level_at(columns["time"], columns["ir2"], end) for end in ends])
+    ir = {"1": np.array([waveforms.level_at(columns["time"], columns["ir1"], end) for end in ends]),
+          "2": np.array([waveforms.level_at(columns["time"], columns["ir2"], end) for end in ends])}
 
-    # After reset the first conversion also refreshes in every PH1 and PH2;
-    # the conversions are counted from their period-0 refreshes.
-    all1 = refresh_periods(lines["r1r"])
-    all2 = refresh_periods(lines["r2r"])
-    if not all1 or not all2:
-        raise BenchError("a reference is never refreshed")
-    first1 = [all1[0]] + [index for index in all1 if index >= all1[0] + PERIODS]
-    first2 = [all2[0]] + [index for index in all2 if index >= all2[0] + PERIODS]
-    if len(first1) != CONVERSIONS or len(first2) != CONVERSIONS:
-        raise BenchError(f"{len(first1)} conversions refresh Ir1 and {len(first2)} Ir2, "
-                         f"{CONVERSIONS} of each expected")
-    if any(b - a != 1 for a, b in zip(first1, first2)):
-        raise BenchError("Ir2 is not refreshed in the period after Ir1")
-    if any(b - a != PERIODS for a, b in zip(first1, first1[1:])):
-        raise BenchError(f"refreshes of Ir1 are not {PERIODS} periods apart")
-    if first1[-1] + PERIODS > len(ends):
-        raise BenchError("the last conversion is incomplete")
-
-    never_open(columns, "Ir1", ("v(r1s)", "v(r1r)", "v(r1d)"), ends[first1[0]], vddd)
-    never_open(columns, "Ir2", ("v(r2s)", "v(r2r)", "v(r2d)"), ends[first1[0]], vddd)
+    firsts = {name: conversion_refreshes(f"Ir{name}", lines[f"r{name}r"], CONVERSIONS)
+              for name in ("1", "2")}
+    start = min(firsts["1"][0], firsts["2"][0])
+    never_open(columns, "Ir1", ("v(r1s)", "v(r1r)", "v(r1d)"), ends[start], vddd)
+    never_open(columns, "Ir2", ("v(r2s)", "v(r2r)", "v(r2d)"), ends[start], vddd)
 
     values = {}
-    for number, start in enumerate(first1, start=1):
-        values[f"ir2_minus_ir1_lsb_{number}"] = (ir2[start + 2] - ir1[start + 2]) / LSB
+    spans = {"1": [], "2": []}
+    used = {"1": [], "2": []}
+    for name in ("1", "2"):
+        for number, refresh in enumerate(firsts[name], start=1):
+            last = last_use(f"Ir{name}", lines[f"r{name}s"], refresh)
+            span = ir[name][refresh + 1:last + 1]
+            if number > 1:
+                values[f"ir{name}_refresh_step_lsb_{number}"] = (span[0] - previous) / LSB
+                spans[name].append(span)
+                steered = [index for index in range(refresh + 1, last + 1) if lines[f"r{name}s"][index]]
+                used[name].append(ir[name][steered])
+            previous = ir[name][last]
+    for number, (one, two) in enumerate(zip(firsts["1"], firsts["2"]), start=1):
+        both = max(one, two) + 1
+        values[f"ir2_minus_ir1_lsb_{number}"] = (ir["2"][both] - ir["1"][both]) / LSB
 
-    start = first1[-1]
-    uses1, uses2 = uses(lines, start)
-    before1, before2 = uses(lines, first1[-2])
-    held1 = ir1[start + 1:uses1[-1] + 1]
-    held2 = ir2[start + 2:uses2[-1] + 1]
-    if min(held1.min(), held2.min()) < 0.5 * IR or max(held1.max(), held2.max()) > 1.5 * IR:
+    held = {name: np.concatenate(spans[name]) for name in ("1", "2")}
+    if (min(held["1"].min(), held["2"].min()) < 0.5 * IR
+            or max(held["1"].max(), held["2"].max()) > 1.5 * IR):
         raise BenchError("a reference lies outside 0.5 .. 1.5 Ir")
-
-    values["ir1_refresh_step_lsb"] = (held1[0] - ir1[before1[-1]]) / LSB
-    values["ir2_refresh_step_lsb"] = (held2[0] - ir2[before2[-1]]) / LSB
-    values["ir1_ua"] = held1.mean() * 1e6
-    values["ir2_ua"] = held2.mean() * 1e6
-    values["ir1_spread_lsb"] = spread_lsb(held1)
-    values["ir2_spread_lsb"] = spread_lsb(held2)
-    values["ref_used_spread_lsb"] = spread_lsb(np.concatenate([ir1[uses1], ir2[uses2]]))
-    values["ref_variation_lsb"] = spread_lsb(np.concatenate([held1, held2]))
+    for name in ("1", "2"):
+        values[f"ir{name}_ua"] = held[name].mean() * 1e6
+        values[f"ir{name}_spread_lsb"] = spread_lsb(held[name])
+        values[f"ir{name}_within_lsb"] = max(spread_lsb(span) for span in spans[name])
+    values["ref_used_spread_lsb"] = spread_lsb(np.concatenate(used["1"] + used["2"]))
+    values["ref_variation_lsb"] = spread_lsb(np.concatenate([held["1"], held["2"]]))
     return values
 
 

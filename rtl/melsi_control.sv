@@ -89,8 +89,14 @@ module melsi_control (
     logic                cvon_next;
     logic                cen_next;
 
-    // After reset the first conversion also refreshes Ir1 in every PH1 and
-    // Ir2 in every PH2, so that references far from IREF at power-up have
+    // Ir1 is refreshed in period 1 and Ir2 in period 2. Period 0 sends both
+    // references to their dumps whatever the last word was, so each refresh
+    // starts from a state that does not follow the data: a refresh straight
+    // after period 31, whose steering follows the tenth digit, would carry
+    // that digit onto the adjust gate through the charge of the IREF line.
+    // Period 3 uses neither, so the IREF line settles before the first use.
+    // After reset the first conversion also refreshes Ir1 in every PH2 and
+    // Ir2 in every PH1, so that references far from IREF at power-up have
     // converged before the first word that counts.
     logic startup;
     logic started;
@@ -98,9 +104,9 @@ module melsi_control (
     logic r1s_next, r1r_next, r2s_next, r2r_next;
 
     assign r1s_next = is_ph3(period_next) && p_take;
-    assign r1r_next = period_next == 5'd0 || (startup && is_ph1(period_next));
+    assign r1r_next = period_next == 5'd1 || (startup && is_ph2(period_next));
     assign r2s_next = is_ph3(period_next) && q_take;
-    assign r2r_next = period_next == 5'd1 || (startup && is_ph2(period_next));
+    assign r2r_next = period_next == 5'd2 || (startup && is_ph1(period_next));
 
     always_comb begin
         memory_next[0] = period_next == 5'd0 || is_ph1(period_next);
