@@ -110,10 +110,11 @@ project resolved them.
    * - R11
      - The adjust copier's time-constant window was 10 to 21 ns.
      - costs the reference row's margin
-     - Refresh in periods 0 and 1 of every conversion, Cg/gm near 30 ns.
-       From a discharged state after the supply ramp the slew of the
-       refresh loop was too low to converge in two conversions (see C4), so
-       the first conversion after reset also refreshes in PH1 and PH2.
+     - Ir1 refreshed in period 1 and Ir2 in period 2 of every conversion,
+       Cg/gm near 30 ns. From a discharged state after the supply ramp the
+       slew of the refresh loop was too low to converge in two conversions
+       (see C4), so the first conversion after reset also refreshes in PH1
+       and PH2.
      - refdroop (ss_hot); adc_dc
    * - R12
      - Break-before-make routing left holding copiers open.
@@ -195,7 +196,7 @@ against the design as built.
        read 11.5 LSB off.
      - blocked dc_codes_tt
      - Fixed in the control: the first conversion after reset refreshes Ir1
-       in every PH1 and Ir2 in every PH2; both are within 0.01 uA of their
+       in every PH2 and Ir2 in every PH1; both are within 0.01 uA of their
        final value from the second conversion on.
      - adc_dc at tt
 
@@ -272,7 +273,9 @@ hot with low resistance and capacitance (ss_hot_rclow), and fast and cold
 with high resistance and capacitance (ff_cold_rchigh). The levels bench ran
 without mismatch. No block stopped working, so no row was added. These
 runs predate the n-copier's folded regulation amplifier (commit 2a62280),
-and the loops bench was not run again at the crossings after it.
+and the loops bench was not run again at the crossings after it. The
+refdroop figures are from runs at commit 065e1f0, with IREF through 10 MOhm
+and 1 pF and the refresh in periods 1 and 2.
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +297,9 @@ and the loops bench was not run again at the crossings after it.
      - 56.1
    * - refdroop (reference)
      - ref_variation (LSB)
-     - 0.173
-     - 0.146
-     - 0.072
+     - 0.225
+     - 0.207
+     - 0.198
    * - levels (comparator)
      - level1, level2 (FS)
      - -0.012, -0.033
@@ -332,3 +335,10 @@ The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
      - The stress bench and terminal_volts row. Five bootstrap redesigns
        each worsened a converter row; still open (failure note 5.7).
      - stress (ff_cold, -40 and 125 C)
+   * - U3
+     - With 1 pF on IREF, Ir1's refresh followed the tenth digit: 2 LSB
+       between conversions.
+     - blocks the reference row
+     - Refresh in periods 1 and 2, after period 0 dumps both; IREF with
+       1 pF (failure note 4.11).
+     - refdroop; adc_dc

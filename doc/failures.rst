@@ -109,6 +109,15 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    by that check; the CI run of commit 3f62d79 reads 3.27 and 3.41 V, the
    figures of the first run with the control.
 
+2.6 A deck rerun by hand gave other figures
+   The adc_dc deck of a signoff run, rerun by hand with ngspice in its run
+   folder, read 2.29 LSB at ff_cold where the signoff run had read
+   2.93 LSB. Cause: signoff points SPICE_USERINIT_DIR at the run's own
+   spice folder, whose .spiceinit sets ngbehavior=hsa and one thread; by
+   hand ngspice ran without it. Fix: runs by hand set SPICE_USERINIT_DIR
+   to that folder and OMP_NUM_THREADS=1, and then give the signoff run's
+   figures to every digit.
+
 3 Copiers
 =========
 
@@ -321,7 +330,7 @@ Each note gives the failure as it was met in a run, its cause and the fix.
 4.2 IREF dump left open
    With RID low the IREF dump's mirror went into triode, kicked the shared
    bias line, and every mirror dropped from 14.6 to 8.9 uA for hundreds of
-   ns. Fix: the dump goes to a dump diode in periods 0 and 1.
+   ns. Fix: the dump goes to a dump diode while a reference is refreshed.
 
 4.3 Dump diodes drifting
    A dump diode with no current drifted to 0.25 V at 125 C within a period,
@@ -401,6 +410,76 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    0.4005 mW. Open: level2
    at ss_cold, where the source units need more area without their triode
    charge on X2.
+
+
+4.11 Reference refresh following the previous word
+   With IREF drawn through 10 MOhm with 1 pF beside it, Ir1 moved by about
+   2 LSB from one conversion to the next whenever the tenth digit's P
+   changed. Cause: Ir1 was refreshed in period 0, straight after period 31,
+   which steers it to SUM or to its dump by the tenth digit, so each refresh
+   began from a dump and IREF line in a state that followed the data; the
+   line's charge reached the slow refresh loop and stayed on G1. Ir2,
+   refreshed after period 0, did not follow the data. refdroop did not see
+   it while IREF had no capacitance and its decisions never changed. The
+   bench now takes IREF through 10 MOhm and 1 pF, alternates the tenth
+   digit between 11 and 00, and pools Ir1 and Ir2 over three consecutive
+   conversions; adc_dc takes the same IREF source. Runs, each
+   ``signoff sim signoff/melsi.toml refdroop --corner CORNER --at
+   temp=125`` with the bench of commit 065e1f0; attempt 0 is the control of
+   commit 9ba28e3, attempt 2 that of commit 065e1f0 (the same figures in
+   its CI run, and 0.174 LSB at ss_cold), and attempt 1 was not committed:
+
+   =======  =========================================  ==========================
+   Attempt  Refresh periods of Ir1 and Ir2             refdroop at tt, ss_hot,
+                                                       ff_cold (LSB)
+   =======  =========================================  ==========================
+   0        0 and 1, as before                         2.08, 1.29, 1.92
+   1        1 and 3                                    0.33, not run, not run
+   2        1 and 2                                    0.195, 0.174, 0.173
+   =======  =========================================  ==========================
+
+   In attempt 1 each refresh began from the same state, but Ir2's refresh
+   ended straight before period 4, which uses both references: the IREF
+   line, still settling from the end of that refresh while its dump diode
+   emptied, moved the shared bias lines and both references read 0.18 LSB
+   high at the end of period 4. Attempt 2 is kept: period 0 sends both
+   references to their dumps, so each refresh starts from a state that
+   does not follow the data, and period 3 uses neither reference. The
+   start-up conversion now refreshes Ir1 in every PH2 and Ir2 in every PH1,
+   since period 2 is a PH1.
+
+   adc_dc with the same IREF source (the CI run of commit 065e1f0, copiers
+   extracted) read as follows, beside the control of attempt 0 with the
+   same source (``signoff sim signoff/melsi.toml adc_dc --corner CORNER``)
+   and the CI run of commit 3f62d79 without the capacitance:
+
+   ==========================  ==================  ==================  =================
+   Figure                      attempt 2, 1 pF     attempt 0, 1 pF     attempt 0, none
+   ==========================  ==================  ==================  =================
+   dc_codes tt (LSB)           5.99                6.10                5.90
+   dc_codes ss_hot (LSB)       4.75                not run             5.37
+   dc_codes ff_cold (LSB)      2.93                4.06                1.81
+   dc_codes ss_cold            no transfer         not run             no transfer
+   power tt (mW)               0.4044              0.4012              0.3999
+   ==========================  ==================  ==================  =================
+
+   Attempt 2 without the capacitance read 4.84 LSB and 0.3993 mW at tt.
+   The reference and bias blocks draw the same current with and without
+   the capacitance (76.33 uA over the last 2 us of a refdroop run at tt and
+   27 C), so the difference in power lies in the core, whose currents
+   follow the decisions of the measured conversion: with the capacitance
+   the code at 9.31 uA reads 3626 or 3627, without it 3634 or 3636. Open:
+   the power row, which misses at tt by 4.4 uW with 1 pF on IREF; and the
+   references in the whole converter at ff_cold. The adc_dc deck of these
+   runs, rerun with Ir1 and Ir2 saved (same figures), shows Ir2 settled
+   0.24 to 0.32 LSB above Ir1 from the fifth conversion on, and Ir1
+   taking three conversions to settle from 0.25 LSB high; without the
+   capacitance both stay within 0.05 LSB of each other from the fourth
+   conversion on, and dc_codes reads 2.29 LSB. refdroop, which holds no
+   core, reads Ir2 - Ir1 = 0.11 LSB at ff_cold and -40 C. The likely
+   cause, not yet checked by a run, is that Ir1's refresh in period 1 and
+   Ir2's in period 2 see different core activity, which the slower loop
+   with the capacitance carries onto the gates.
 
 5 Layout
 ========

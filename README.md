@@ -44,7 +44,7 @@ doc/.
 | Pin | What it is | Source in the benches |
 |---|---|---|
 | IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop failed the 45 deg row at tt (a loops run outside the benches) |
-| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA | 18 uA through 10 MOhm (adc_dc, transfer, refdroop); with 100 fF beside it in loops |
+| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin sits at V_IO | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop): the reference row holds with that source. 18 uA through 10 MOhm alone (transfer, stress); with 100 fF beside it in loops |
 | IBIAS | bias, a 5 uA sink | 5 uA through 10 MOhm (every bench) |
 | CLK | 8 MHz clock, 32 periods a conversion | 50 Ohm, 1 ns edges |
 | RST_N | reset, active low | released 24.5 clock periods (3.06 us) after both supplies start a 1 us ramp from 0 V (adc_dc) |
