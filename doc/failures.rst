@@ -439,10 +439,11 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    =======  =========================================  ==========================
 
    In attempt 1 each refresh began from the same state, but Ir2's refresh
-   ended straight before period 4, which uses both references: the IREF
-   line, still settling from the end of that refresh while its dump diode
-   emptied, moved the shared bias lines and both references read 0.18 LSB
-   high at the end of period 4. Attempt 2 is kept: period 0 sends both
+   ended straight before period 4, which uses both references, and both
+   read 0.15 to 0.18 LSB high at the end of period 4. A rerun by hand
+   (without signoff's ngspice settings, note 2.6) showed the IREF line
+   still 2.4 mV off at that instant and the shared bias lines moved with
+   it. Attempt 2 is kept: period 0 sends both
    references to their dumps, so each refresh starts from a state that
    does not follow the data, and period 3 uses neither reference. The
    start-up conversion now refreshes Ir1 in every PH2 and Ir2 in every PH1,

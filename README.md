@@ -54,38 +54,41 @@ doc/.
 The words of the first two conversions after reset are not valid, although DRDY is asserted
 for them, and must be discarded, as adc_dc does. The start-up conversion refreshes the
 references in every PH1 and PH2. In whole-converter runs outside the benches (copiers extracted,
-adc_dc's sources otherwise), with the supplies already up its word read 8.7 to 75 LSB off the next
+the sources and control of adc_dc at commit 3f62d79 otherwise, so IREF without capacitance and the
+refresh in periods 0 and 1), with the supplies already up its word read 8.7 to 75 LSB off the next
 word across the corners, and 702 LSB off after a 20 ns supply ramp; after a 20 ns ramp with RST_N
 released 0.3 us later, the second word was also 83 LSB off.
 
 ## 2 Results
 
 The table gives every row of the specification with the run that made its figure. The run is
-.ci/run in a fresh clone at commit 2a62280 (2026-12-22), which ran `make test`: pytest, then
+.ci/run in a fresh clone at commit 26d8cfa (2026-12-23), which ran `make test`: pytest, then
 signoff/copiers.toml and signoff/melsi.toml. Both configurations ended in SIGNOFF OPEN, so every
 row that fails stands in signoff/pending; neither is signed off. "Extracted" means that the
 copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
 other blocks from their netlists; "schematic" means every block from its netlist. Figures in
-bold miss their limit. The model, the control's bench and the flow are not built yet. The CI run
-of commit 3f62d79 (2026-12-23), with the same circuits and drawing, gave the same figure for every
-row to the digits shown, and the figures of terminal_volts, the bench added since.
+bold miss their limit. The model, the control's bench and the flow are not built yet. adc_dc
+and refdroop take IREF through 10 MOhm with 1 pF beside it; the CI run of commit 3f62d79, before
+that capacitance and before the references were refreshed in periods 1 and 2, gave dc_codes
+5.90, 5.37 and 1.81 LSB (tt, ss_hot, ff_cold), power 0.3999 mW, dc_codes_500k 73.4 LSB and
+reference 0.159, 0.146, 0.188 and 0.146 LSB, and every other row as below.
 
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
-| dc_codes_tt | at most 2 LSB | **5.90** LSB | tt | extracted | CI run | missed |
-| dc_codes | at most 2 LSB | **5.90**, **5.37**, **2.76**, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run, except ff_cold: 2.76 LSB is a whole-converter run outside the benches, with adc_dc's sources and eight levels spread evenly over 0 to 10 uA; adc_dc's own eight levels give 1.81 LSB there, which holds for those levels only | missed, ff_cold too |
-| power | at most 0.4 mW | 0.3999 mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included | tt | extracted | CI run | met, by 0.1 uW |
-| dc_codes_500k (stretch) | at most 2 LSB | 73.4 LSB | tt, 16 MHz | extracted | CI run | missed |
+| dc_codes_tt | at most 2 LSB | **5.99** LSB | tt | extracted | CI run | missed |
+| dc_codes | at most 2 LSB | **5.99**, **4.75**, **2.93**, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. At ff_cold, 1.81 LSB with IREF without capacitance (CI run of commit 3f62d79), and 2.76 LSB with that source for eight levels spread evenly over 0 to 10 uA (a whole-converter run outside the benches) | missed |
+| power | at most 0.4 mW | **0.4044** mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included | tt | extracted | CI run | missed, by 4.4 uW (failure note 4.11) |
+| dc_codes_500k (stretch) | at most 2 LSB | 67.2 LSB | tt, 16 MHz | extracted | CI run | missed |
 | transfer | at most 0.5 LSB | **8.54**, **16.8**, **5.89**, **731** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | zout | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run | missed |
 | zout_drawn | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run (copiers) | missed |
 | drc, lvs (copier core) | clean, match | clean, match | | drawn | CI run (copiers) | met |
 | copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | met |
-| terminal_volts (own) | at most 1.98 V | **3.27**, **3.41** V | ff_cold at -40 C and 125 C | extracted | CI run of commit 3f62d79 | missed |
+| terminal_volts (own) | at most 1.98 V | **3.27**, **3.41** V | ff_cold at -40 C and 125 C | extracted | CI run | missed |
 | level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | met |
 | level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | missed |
-| reference | at most 0.25 LSB | 0.159, 0.146, 0.188, 0.146 LSB | each corner at 125 C | schematic | CI run | met |
+| reference | at most 0.25 LSB | 0.195, 0.174, 0.173, 0.174 LSB | each corner at 125 C | schematic | CI run | met |
 | noise_ncopier (own) | at most 11 nA | **142.7**, **122.3**, **164.8**, **145.6** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | noise_pcopier (own) | at most 11 nA | **131.1**, **103.2**, **164.6**, **95.2** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | noise_conveyor (own) | at most 3 nA | **4.41**, **4.14**, **4.70**, **4.47** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | CI run | missed |
@@ -163,11 +166,13 @@ OPEN has failures that all stand in signoff/pending.
 OPEN for both configurations. The converter's configuration took 1489 s of it. A second run on
 the commit that took its figures into this file and the pending list took 1677 s (28.0 minutes)
 and ended the same way. At commit 3f62d79, with the stress bench added, .ci/run took 1768 s (29.5
-minutes), exited 0 and ended in SIGNOFF OPEN for both configurations.
+minutes), exited 0 and ended in SIGNOFF OPEN for both configurations. At commit 26d8cfa, with IREF
+taken through 1 pF and refdroop running four conversions, .ci/run took 1695 s (28.3 minutes),
+exited 0 and ended in SIGNOFF OPEN for both configurations.
 
 The longest run of each bench with every bench running at once is given below, the larger of the
 CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
-bench's time-out in signoff/melsi.toml is at least twice that figure; the stress bench's figure is from the CI run of commit 3f62d79. The CI run alone gave adc_dc
+bench's time-out in signoff/melsi.toml is at least twice that figure; the stress bench's figure is from the CI run of commit 3f62d79, and refdroop's, for its four conversions, from the CI run of commit 065e1f0 (file times of its run folders). The CI run alone gave adc_dc
 10.5, transfer 12.4, loops 2.6, zout 2.6, levels 1.2, refdroop 1.5 and noise 0.2 minutes.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
@@ -177,7 +182,7 @@ bench's time-out in signoff/melsi.toml is at least twice that figure; the stress
 | loops | 4 | 3.8 | 10 |
 | zout | 4 (and 4 in copiers) | 3.5 | 8 |
 | levels | 80 (20 samples a corner) | 2.5 | 6 |
-| refdroop | 4 | 2.5 | 6 |
+| refdroop | 4 | 2.2 | 8 |
 | noise | 4 | 0.25 | 2 |
 | stress | 2 (ff_cold at -40 C and 125 C) | 2.6 | 12 |
 
