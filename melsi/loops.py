@@ -34,11 +34,12 @@ PIN_HENRY = "1k"
 # bench sources
 # A copier's residue source has the capacitance of SUM as its driver leaves
 # it: CP1's drains and the wiring for an n-copier (PH1, PH2), and both
-# n-copiers and the references for CP1 (PH3). IREF has its wiring only.
+# n-copiers and the references for CP1 (PH3). IREF has 1 pF beside it, its
+# source device and line, as in adc_dc and refdroop.
 BIAS_LINE = "5u"
 SOURCE_OHMS = "10meg"
 COPIER_SOURCE_FARADS = {"ncopier": "100f", "pcopier": "200f"}
-IREF_FARADS = "100f"
+IREF_FARADS = "1p"
 IIN_OHMS = "5meg"
 IIN_FARADS = "2p"
 
@@ -475,7 +476,7 @@ def reference_deck(cells, gates):
         p = f"r{config}"
         name = f"reference_{config}"
         variant_name = f"reference_{config}"
-        made = netlist.variant(block, variant_name, expose=("F",) + spec["idle"],
+        made = netlist.variant(block, variant_name, expose=("F", "IS") + spec["idle"],
                                probe=netlist.Break("pfet", gate=spec["loop"], drain=spec["drain"]))
         deck.add_variant(variant_name, made.text)
         deck.lines.append(f"* {name}: break at {', '.join(made.broken)}")
@@ -485,11 +486,11 @@ def reference_deck(cells, gates):
             deck.lines += pin(p, net, gates[net])
         deck.lines += probe(p)
         deck.loops.append(Loop(name, "copier", p))
-        iref, vio, node = f"v({p}_iref)", f"v({p}_vio)", f"v({p}_f)"
+        sense, vio, node = f"v({p}_is)", f"v({p}_vio)", f"v({p}_f)"
         deck.checks += [
             (vio, lambda v: None),
-            (iref, lambda v, a=iref, b=vio, n=name: None if abs(v[a] - v[b]) < TERMINAL_VOLTS else
-             f"{n}: IREF at {v[a]:.3f} V, V_IO {v[b]:.3f} V, not sensing"),
+            (sense, lambda v, a=sense, b=vio, n=name: None if abs(v[a] - v[b]) < TERMINAL_VOLTS else
+             f"{n}: sensing node IS at {v[a]:.3f} V, V_IO {v[b]:.3f} V, not sensing"),
             ("v(vdda)", lambda v: None),
             (node, lambda v, f=node, n=name: None if 0.1 < v[f] < v["v(vdda)"] - 0.1 else
              f"{n}: F at {v[f]:.3f} V, railed"),

@@ -23,9 +23,19 @@ XNVT  VBS  VBS  VBL  VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 XNVB  VBL  VBL  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ replica of the V_IO diode
 
 * ----------------------------------------------------------------------------
+* IREF input
+* ----------------------------------------------------------------------------
+* The pin reaches the sensing node IS through a common gate, so the line's
+* capacitance sits at XNI's low-impedance source and stays out of the refresh
+* loop, and charge that the steering puts on IS does not have to charge the
+* line. The pin sits below V_IO by the difference of XNI's and XNS's Vgs.
+
+XNI   IS   VBS  IREF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 18 uA at 36 times XNS's density: its Vds, the two Vgs apart, sits 13 to 42 mV above its Vdsat
+
+* ----------------------------------------------------------------------------
 * Sampling loop, shared by both adjust copiers and the dump
 * ----------------------------------------------------------------------------
-* The sensing devices always sit on the IREF node, so their current is the
+* The sensing devices always sit on the sensing node IS, so their current is the
 * same in both refreshes, and XNK1 and XNK2 take it back out of the node.
 * The drain current is folded twice and drives the selected gate as a
 * current, so the gate capacitance itself is the integrator and every
@@ -33,25 +43,25 @@ XNVB  VBL  VBL  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 * sets how fast a discharged gate is pulled up after power-up, while XPF
 * alone sets the loop gain.
 
-XNS1  H    VBS  IREF VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ common gate, holds IREF at V_IO
-XNS2  H    VBS  IREF VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two units at the density of XNVT
-XNK1  IREF IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ return the 2.5 uA sensing current
-XNK2  IREF IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ same unit as the line above
+XNS1  H    VBS  IS   VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ common gate, holds IS at V_IO
+XNS2  H    VBS  IS   VSSA sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two units at the density of XNVT
+XNK1  IS   IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ return the 2.5 uA sensing current
+XNK2  IS   IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58           $ same unit as the line above
 XPH1  HC   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ three units, 3.75 uA into H
 XPH2  HC   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ same unit as the line above
 XPH3  HC   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ same unit as the line above
 XPHC  H    PC   HC   HC   sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ unit density
-XNH   H    H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ narrow, keeps H 0.2 V above IREF
+XNH   H    H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ narrow, keeps H 0.2 V above IS
 XNY   Y    H    VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ small, for a fast fold
 XPY   Y    Y    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ diode of the fold, as XPF
 XPF   F    Y    VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ sources into the selected gate
 XNF   F    IBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ 1.25 uA, balances XPF
 
-* Weak clamps keep IREF within about 0.2 V of V_IO while a reference is far
+* Weak clamps keep IS within about 0.2 V of V_IO while a reference is far
 * off after power-up, so the loop slews without a large overshoot. They
 * carry under 0.1 uA at V_IO, the same in both refreshes.
-XNCH  IREF IREF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ sinks when IREF is high
-XNCL  VDDA VBS  IREF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sources when IREF is low
+XNCH  IS   IS   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ sinks when IS is high
+XNCL  VDDA VBS  IS   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sources when IS is low
 
 * memory switches with half-size dummies
 XMA1  F    MA1  G1   VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26      $ memory switch, twice the dummy
@@ -92,7 +102,7 @@ XP1K   O1  VSSA D1   D1   sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 
 * steering and dump
 XS1S   O1  R1S SUM  VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ steering, 18 uA drops little at ss_cold
-XS1R   O1  R1R IREF VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ same unit as the line above
+XS1R   O1  R1R IS   VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ same unit as the line above
 XS1D   O1  R1D DM1  VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ same unit as the line above
 
 * ----------------------------------------------------------------------------
@@ -120,7 +130,7 @@ XP2K   O2  VSSA D2   D2   sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 
 * steering and dump
 XS2S   O2  R2S SUM  VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ steering, 18 uA drops little at ss_cold
-XS2R   O2  R2R IREF VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ same unit as the line above
+XS2R   O2  R2R IS   VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ same unit as the line above
 XS2D   O2  R2D DM2  VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58        $ same unit as the line above
 
 * ----------------------------------------------------------------------------
@@ -143,7 +153,7 @@ XPDM13 AD IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 XPDC   OD PC  AD   AD   sky130_fd_pr__pfet_01v8 w=26 l=2 ad=7.54 as=7.54 pd=52.58 ps=52.58           $ unit density, as XP1C
 XPDA   DD GD  VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=10 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ as XP1A, same loop dynamics and gate voltage
 XPDK   OD VSSA DD  DD   sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ as XP1K
-XSID   OD RID IREF VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ as the steering switches
+XSID   OD RID IS   VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ as the steering switches
 
 * While RID is low the dump runs into a dump diode. Left open, its mirror
 * would leave saturation and kick the shared IBP and PC lines.
@@ -154,7 +164,7 @@ XSD2   OD R2R DM2  VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * Dump diodes
 * ----------------------------------------------------------------------------
 * A unit keeps each diode near V_IO while its reference is elsewhere, so the
-* make-before-break edges do not pull SUM or IREF far.
+* make-before-break edges do not pull SUM or IS far.
 
 XD1    DM1 DM1  VSSA VSSA sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 18 uA at V_IO
 XPK1   DM1 IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ keep-alive, 1.25 uA
@@ -165,7 +175,7 @@ XPK2   DM2 IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-CW1 IREF VSSA 30f
+CW1 IS   VSSA 30f
 CW2 O1   VSSA 20f
 CW3 O2   VSSA 20f
 CW4 OD   VSSA 20f
