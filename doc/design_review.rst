@@ -274,8 +274,9 @@ with high resistance and capacitance (ff_cold_rchigh). The levels bench ran
 without mismatch. No block stopped working, so no row was added. These
 runs predate the n-copier's folded regulation amplifier (commit 2a62280),
 and the loops bench was not run again at the crossings after it. The
-refdroop figures are from runs at commit 065e1f0, with IREF through 10 MOhm
-and 1 pF and the refresh in periods 1 and 2.
+refdroop figures are from runs at commit 01275ca, with IREF through 10 MOhm
+and 1 pF, the refresh in periods 1 and 2 and IREF entering through a common
+gate.
 
 .. list-table::
    :header-rows: 1
@@ -297,9 +298,9 @@ and 1 pF and the refresh in periods 1 and 2.
      - 56.1
    * - refdroop (reference)
      - ref_variation (LSB)
-     - 0.225
-     - 0.207
-     - 0.198
+     - 0.139
+     - 0.140
+     - 0.084
    * - levels (comparator)
      - level1, level2 (FS)
      - -0.012, -0.033
@@ -336,9 +337,9 @@ The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
        each worsened a converter row; still open (failure note 5.7).
      - stress (ff_cold, -40 and 125 C)
    * - U3
-     - With 1 pF on IREF, Ir1's refresh followed the tenth digit: 2 LSB
-       between conversions.
+     - With 1 pF on IREF, Ir1 followed the tenth digit: 2 LSB between
+       conversions.
      - blocks the reference row
-     - Refresh in periods 1 and 2, after period 0 dumps both; IREF with
-       1 pF (failure note 4.11).
+     - Refresh in periods 1 and 2 after period 0 dumps both; IREF enters
+       through a common gate (note 4.11).
      - refdroop; adc_dc

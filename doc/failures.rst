@@ -469,18 +469,45 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    the capacitance (76.33 uA over the last 2 us of a refdroop run at tt and
    27 C), so the difference in power lies in the core, whose currents
    follow the decisions of the measured conversion: with the capacitance
-   the code at 9.31 uA reads 3626 or 3627, without it 3634 or 3636. Open:
-   the power row, which misses at tt by 4.4 uW with 1 pF on IREF; and the
-   references in the whole converter at ff_cold. The adc_dc deck of these
-   runs, rerun with Ir1 and Ir2 saved (same figures), shows Ir2 settled
-   0.24 to 0.32 LSB above Ir1 from the fifth conversion on, and Ir1
-   taking three conversions to settle from 0.25 LSB high; without the
-   capacitance both stay within 0.05 LSB of each other from the fourth
-   conversion on, and dc_codes reads 2.29 LSB. refdroop, which holds no
-   core, reads Ir2 - Ir1 = 0.11 LSB at ff_cold and -40 C. The likely
-   cause, not yet checked by a run, is that Ir1's refresh in period 1 and
-   Ir2's in period 2 see different core activity, which the slower loop
-   with the capacitance carries onto the gates.
+   the code at 9.31 uA reads 3626 or 3627, without it 3634 or 3636. With
+   attempt 2 the power row missed at tt by 4.4 uW, and in the whole
+   converter at ff_cold the references still followed the capacitance:
+   the adc_dc deck, rerun with Ir1 and Ir2 saved (same figures), showed Ir2
+   settled 0.24 to 0.32 LSB above Ir1 from the fifth conversion on, where
+   without the capacitance both stayed within 0.05 LSB of each other and
+   dc_codes read 2.29 LSB. The line's capacitance sat on the sensing node,
+   where the refresh loop and every steering edge met it.
+
+   Attempt 3, kept with attempt 2: the pin reaches the sensing node IS
+   through a common gate, XNI, gated from the sensing gate VBS, so the
+   line's capacitance sits at XNI's source and stays out of the loop. In
+   runs by hand of refdroop's deck with signoff's ngspice settings, the pin
+   sits at 0.23 V (ff, 125 C) to 0.43 V (ss, -40 C), 0.18 to 0.25 V below
+   V_IO; XNI's Vds is 13 to 42 mV above its Vdsat, and the pin moves 3 to
+   4 mV while IS moves 70 to 108 mV. refdroop read 0.137, 0.140 and
+   0.136 LSB at tt, ss_hot and ff_cold at 125 C, and 0.084 and 0.108 at
+   ff and ss at -40 C. adc_dc with ``signoff sim signoff/melsi.toml adc_dc
+   --corner CORNER --at fclk=8e6`` at commit 01275ca read 2.97 LSB and
+   0.3971 mW at tt and 1.29 LSB at ff_cold. The loops bench now takes IREF
+   with 1 pF and checks IS, not the pin, against V_IO: the reference's loops
+   read 59.5 to 59.9 deg at tt and 58.0 to 58.4 deg at ss_cold, against
+   60.1 to 60.5 and 58.5 to 58.9 deg with 100 fF straight on the sensing
+   node.
+
+   In its CI run (commit 01275ca) adc_dc read dc_codes 2.97, 5.96 and
+   1.29 LSB at tt, ss_hot and ff_cold and power 0.3971 mW, refdroop 0.137,
+   0.140, 0.136 and 0.140 LSB, and transfer moved by under 1 % at every
+   corner. At ss_hot dc_codes is 11 % above the 5.37 LSB of the CI run of
+   commit 3f62d79; the top two levels' codes there moved by up to 28 codes
+   between the three commits. The same deck with eight levels spread
+   evenly over 0 to 10 uA (runs outside the benches: ``signoff sim
+   signoff/melsi.toml adc_dc --corner CORNER --at fclk=8e6`` on each
+   commit's tree with the levels replaced) read at ss_hot 4.07, 5.46 and
+   3.38 LSB for commits 3f62d79, 065e1f0 and 01275ca, and at commit 01275ca
+   3.35 LSB at tt and 1.78 LSB at ff_cold (2.76 at commit 3f62d79).
+   Attempt 3 is kept: the row's figure, its worst corner, goes from 5.90 to
+   5.96 LSB, and at ss_hot the figure follows which level's decisions
+   change more than it follows the reference.
 
 5 Layout
 ========

@@ -44,7 +44,7 @@ doc/.
 | Pin | What it is | Source in the benches |
 |---|---|---|
 | IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop failed the 45 deg row at tt (a loops run outside the benches) |
-| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin sits at V_IO | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop): the reference row holds with that source. 18 uA through 10 MOhm alone (transfer, stress); with 100 fF beside it in loops |
+| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin reaches the reference through a common gate and sits 0.18 to 0.25 V below V_IO: 0.23 V at ff and 125 C to 0.43 V at ss and -40 C, where the source must still sink its current | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop, loops): the reference and power rows hold with that source. 18 uA through 10 MOhm alone (transfer, stress) |
 | IBIAS | bias, a 5 uA sink | 5 uA through 10 MOhm (every bench) |
 | CLK | 8 MHz clock, 32 periods a conversion | 50 Ohm, 1 ns edges |
 | RST_N | reset, active low | released 24.5 clock periods (3.06 us) after both supplies start a 1 us ramp from 0 V (adc_dc) |
@@ -62,33 +62,34 @@ released 0.3 us later, the second word was also 83 LSB off.
 ## 2 Results
 
 The table gives every row of the specification with the run that made its figure. The run is
-.ci/run in a fresh clone at commit 26d8cfa (2026-12-23), which ran `make test`: pytest, then
+.ci/run in a fresh clone at commit 01275ca (2026-12-23), which ran `make test`: pytest, then
 signoff/copiers.toml and signoff/melsi.toml. Both configurations ended in SIGNOFF OPEN, so every
 row that fails stands in signoff/pending; neither is signed off. "Extracted" means that the
 copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
 other blocks from their netlists; "schematic" means every block from its netlist. Figures in
-bold miss their limit. The model, the control's bench and the flow are not built yet. adc_dc
-and refdroop take IREF through 10 MOhm with 1 pF beside it; the CI run of commit 3f62d79, before
-that capacitance and before the references were refreshed in periods 1 and 2, gave dc_codes
-5.90, 5.37 and 1.81 LSB (tt, ss_hot, ff_cold), power 0.3999 mW, dc_codes_500k 73.4 LSB and
-reference 0.159, 0.146, 0.188 and 0.146 LSB, and every other row as below.
+bold miss their limit. The model, the control's bench and the flow are not built yet. adc_dc,
+refdroop and loops take IREF through 10 MOhm with 1 pF beside it. The CI run of commit 3f62d79,
+before that capacitance, before the references were refreshed in periods 1 and 2 and before IREF
+entered through a common gate, gave dc_codes 5.90, 5.37 and 1.81 LSB (tt, ss_hot, ff_cold),
+power 0.3999 mW, dc_codes_500k 73.4 LSB, transfer 8.54, 16.8, 5.89 and 731 LSB, terminal_volts
+3.27 and 3.41 V and reference 0.159, 0.146, 0.188 and 0.146 LSB, and every other row as below.
 
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
-| dc_codes_tt | at most 2 LSB | **5.99** LSB | tt | extracted | CI run | missed |
-| dc_codes | at most 2 LSB | **5.99**, **4.75**, **2.93**, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. At ff_cold, 1.81 LSB with IREF without capacitance (CI run of commit 3f62d79), and 2.76 LSB with that source for eight levels spread evenly over 0 to 10 uA (a whole-converter run outside the benches) | missed |
-| power | at most 0.4 mW | **0.4044** mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included | tt | extracted | CI run | missed, by 4.4 uW (failure note 4.11) |
-| dc_codes_500k (stretch) | at most 2 LSB | 67.2 LSB | tt, 16 MHz | extracted | CI run | missed |
-| transfer | at most 0.5 LSB | **8.54**, **16.8**, **5.89**, **731** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| dc_codes_tt | at most 2 LSB | **2.97** LSB | tt | extracted | CI run | missed |
+| dc_codes | at most 2 LSB | **2.97**, **5.96**, 1.29, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. With eight levels spread evenly over 0 to 10 uA (runs outside the benches, failure note 4.11): 3.35, 3.38 and 1.78 LSB at tt, ss_hot and ff_cold; at ss_hot the top levels' codes moved by up to 28 codes with changes to the reference alone | missed |
+| power | at most 0.4 mW | 0.3971 mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included | tt | extracted | CI run | met, by 2.9 uW |
+| dc_codes_500k (stretch) | at most 2 LSB | 73.6 LSB | tt, 16 MHz | extracted | CI run | missed |
+| transfer | at most 0.5 LSB | **8.55**, **17.0**, **5.79**, **727** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | zout | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run | missed |
 | zout_drawn | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run (copiers) | missed |
 | drc, lvs (copier core) | clean, match | clean, match | | drawn | CI run (copiers) | met |
 | copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | met |
-| terminal_volts (own) | at most 1.98 V | **3.27**, **3.41** V | ff_cold at -40 C and 125 C | extracted | CI run | missed |
+| terminal_volts (own) | at most 1.98 V | **3.26**, **3.41** V | ff_cold at -40 C and 125 C | extracted | CI run | missed |
 | level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | met |
 | level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | missed |
-| reference | at most 0.25 LSB | 0.195, 0.174, 0.173, 0.174 LSB | each corner at 125 C | schematic | CI run | met |
+| reference | at most 0.25 LSB | 0.137, 0.140, 0.136, 0.140 LSB | each corner at 125 C | schematic | CI run | met |
 | noise_ncopier (own) | at most 11 nA | **142.7**, **122.3**, **164.8**, **145.6** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | noise_pcopier (own) | at most 11 nA | **131.1**, **103.2**, **164.6**, **95.2** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | noise_conveyor (own) | at most 3 nA | **4.41**, **4.14**, **4.70**, **4.47** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | CI run | missed |
@@ -168,7 +169,8 @@ the commit that took its figures into this file and the pending list took 1677 s
 and ended the same way. At commit 3f62d79, with the stress bench added, .ci/run took 1768 s (29.5
 minutes), exited 0 and ended in SIGNOFF OPEN for both configurations. At commit 26d8cfa, with IREF
 taken through 1 pF and refdroop running four conversions, .ci/run took 1695 s (28.3 minutes),
-exited 0 and ended in SIGNOFF OPEN for both configurations.
+exited 0 and ended in SIGNOFF OPEN for both configurations. At commit 01275ca, with IREF entering
+through a common gate, it took 1753 s (29.2 minutes), exited 0 and ended in SIGNOFF OPEN for both.
 
 The longest run of each bench with every bench running at once is given below, the larger of the
 CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
