@@ -484,11 +484,13 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    runs by hand of refdroop's deck with signoff's ngspice settings, the pin
    sits at 0.23 V (ff, 125 C) to 0.43 V (ss, -40 C), 0.18 to 0.25 V below
    V_IO; XNI's Vds is 13 to 42 mV above its Vdsat, and the pin moves 3 to
-   4 mV while IS moves 70 to 108 mV. refdroop read 0.137, 0.140 and
-   0.136 LSB at tt, ss_hot and ff_cold at 125 C, and 0.084 and 0.108 at
-   ff and ss at -40 C. adc_dc with ``signoff sim signoff/melsi.toml adc_dc
+   4 mV while IS moves 70 to 108 mV. refdroop (``signoff sim
+   signoff/melsi.toml refdroop --corner CORNER --at temp=T`` at commit
+   01275ca) read 0.137, 0.140 and 0.136 LSB at tt, ss_hot and ff_cold at
+   125 C, and 0.084 and 0.108 at ff and ss at -40 C. adc_dc with ``signoff sim signoff/melsi.toml adc_dc
    --corner CORNER --at fclk=8e6`` at commit 01275ca read 2.97 LSB and
-   0.3971 mW at tt and 1.29 LSB at ff_cold. The loops bench now takes IREF
+   0.3971 mW at tt and 1.29 LSB at ff_cold. The loops bench (``signoff sim
+   signoff/melsi.toml loops --corner CORNER`` at commit 01275ca) now takes IREF
    with 1 pF and checks IS, not the pin, against V_IO: the reference's loops
    read 59.5 to 59.9 deg at tt and 58.0 to 58.4 deg at ss_cold, against
    60.1 to 60.5 and 58.5 to 58.9 deg with 100 fF straight on the sensing

@@ -128,9 +128,7 @@ commit 28f85c4, before the n-copier's folded amplifier, with IIN = 9.31 uA.
 The row's own figure is that of adc_dc with the copiers extracted and IREF
 drawn through 10 MOhm with 1 pF, 0.3971 mW in the CI run of commit 01275ca,
 which meets the 0.4 mW row by 2.9 uW. The figure follows the decisions of
-the measured conversion: with the references refreshed in periods 1 and 2
-but IREF's capacitance on the sensing node it read 0.4044 mW (failure note
-4.11). The row counts VDDA alone; VDDD of the analog top (switch drivers,
+the measured conversion by a few uW (failure note 4.11). The row counts VDDA alone; VDDD of the analog top (switch drivers,
 comparator latches, bootstrap drivers) is not included.
 
 .. list-table::

@@ -99,6 +99,8 @@ def figures(columns, vddd):
 
     firsts = {name: conversion_refreshes(f"Ir{name}", lines[f"r{name}r"], CONVERSIONS)
               for name in ("1", "2")}
+    if any(b - a != 1 for a, b in zip(firsts["1"], firsts["2"])):
+        raise BenchError("Ir2 is not refreshed in the period after Ir1")
     start = min(firsts["1"][0], firsts["2"][0])
     never_open(columns, "Ir1", ("v(r1s)", "v(r1r)", "v(r1d)"), ends[start], vddd)
     never_open(columns, "Ir2", ("v(r2s)", "v(r2r)", "v(r2d)"), ends[start], vddd)

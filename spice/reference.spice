@@ -30,7 +30,7 @@ XNVB  VBL  VBL  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 * loop, and charge that the steering puts on IS does not have to charge the
 * line. The pin sits below V_IO by the difference of XNI's and XNS's Vgs.
 
-XNI   IS   VBS  IREF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 18 uA at 36 times XNS's density: its Vds, the two Vgs apart, sits 13 to 42 mV above its Vdsat
+XNI   IS   VBS  IREF VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 18 uA at 36 times XNS's density: its Vds, the two Vgs apart, sits 13 to 42 mV above its Vdsat (failure note 4.11)
 
 * ----------------------------------------------------------------------------
 * Sampling loop, shared by both adjust copiers and the dump

@@ -142,3 +142,8 @@ def test_extra_refresh_after_the_first_conversion_fails():
     columns["v(r1r)"][extra] = VDDD
     with pytest.raises(refdroop.BenchError):
         refdroop.figures(columns, VDDD)
+
+
+def test_ir2_not_after_ir1_fails():
+    with pytest.raises(refdroop.BenchError):
+        refdroop.figures(run(refresh=(1, 3)), VDDD)

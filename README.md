@@ -44,7 +44,7 @@ doc/.
 | Pin | What it is | Source in the benches |
 |---|---|---|
 | IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop failed the 45 deg row at tt (a loops run outside the benches) |
-| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin reaches the reference through a common gate and sits 0.18 to 0.25 V below V_IO: 0.23 V at ff and 125 C to 0.43 V at ss and -40 C, where the source must still sink its current | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop, loops): the reference and power rows hold with that source. 18 uA through 10 MOhm alone (transfer, stress) |
+| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin reaches the reference through a common gate and sits 0.18 to 0.25 V below V_IO: 0.23 V at ff and 125 C to 0.43 V at ss and -40 C (runs by hand of refdroop's deck at commit 01275ca, failure note 4.11), where the source must still sink its current | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop, loops): the reference and power rows hold with that source. 18 uA through 10 MOhm alone (transfer, stress) |
 | IBIAS | bias, a 5 uA sink | 5 uA through 10 MOhm (every bench) |
 | CLK | 8 MHz clock, 32 periods a conversion | 50 Ohm, 1 ns edges |
 | RST_N | reset, active low | released 24.5 clock periods (3.06 us) after both supplies start a 1 us ramp from 0 V (adc_dc) |
@@ -68,11 +68,8 @@ row that fails stands in signoff/pending; neither is signed off. "Extracted" mea
 copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
 other blocks from their netlists; "schematic" means every block from its netlist. Figures in
 bold miss their limit. The model, the control's bench and the flow are not built yet. adc_dc,
-refdroop and loops take IREF through 10 MOhm with 1 pF beside it. The CI run of commit 3f62d79,
-before that capacitance, before the references were refreshed in periods 1 and 2 and before IREF
-entered through a common gate, gave dc_codes 5.90, 5.37 and 1.81 LSB (tt, ss_hot, ff_cold),
-power 0.3999 mW, dc_codes_500k 73.4 LSB, transfer 8.54, 16.8, 5.89 and 731 LSB, terminal_volts
-3.27 and 3.41 V and reference 0.159, 0.146, 0.188 and 0.146 LSB, and every other row as below.
+refdroop and loops take IREF through 10 MOhm with 1 pF beside it; the figures before that
+capacitance and the reference's present input are in doc/failures.rst, note 4.11.
 
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
