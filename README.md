@@ -169,7 +169,8 @@ taken through 1 pF and refdroop running four conversions, .ci/run took 1695 s (2
 exited 0 and ended in SIGNOFF OPEN for both configurations. At commit 01275ca, with IREF entering
 through a common gate, it took 1753 s (29.2 minutes), exited 0 and ended in SIGNOFF OPEN for both.
 On commit c29bea4, which took those figures into this file and the pending list, it took 1752 s,
-gave the same figures and ended the same way.
+gave the same figures and ended the same way, and on commit 6b04899 (refdroop's refresh-order
+check restored) 1755 s, with the same figures and end.
 
 The longest run of each bench with every bench running at once is given below, the larger of the
 CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
