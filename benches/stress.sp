@@ -31,6 +31,7 @@ RIN   IIN 0 10meg
 CIN   IIN 0 1p
 IREF  IREF 0 pwl(0 0 {tramp} 18u)
 RREF  IREF 0 10meg
+CREF  IREF 0 1p
 IBIAS IBIAS 0 pwl(0 0 {tramp} 5u)
 RBIAS IBIAS 0 10meg
 
@@ -69,6 +70,8 @@ AOUT  [dmn1 dmn1b dmn2 dmn2b dmp3 dmp3b dma1 dma1b dma2 dma2b
 
 .csparam tstop = {tstop}
 .csparam tfrom = {trst}
+.csparam tsteady = {t0 + tconv}
+.csparam tend = {t0 + 3*tconv}
 
 * as adc_dc: xtrtol undoes the lowered trtol that XSPICE devices bring
 .control
@@ -78,5 +81,7 @@ tran 1n $&tstop 0 5n uic
 set filetype=binary
 write stress.raw
 echo "from_s = $&tfrom"
+echo "steady_s = $&tsteady"
+echo "end_s = $&tend"
 .endc
 .end

@@ -2,8 +2,13 @@
 # stress.py  --  largest terminal voltages of the copier core's devices
 # ----------------------------------------------------------------------------
 """Command bench: the whole converter from power-up through three conversions,
-with the largest |Vgs|, |Vgd| and |Vds| of every MOS device of the copier core
-taken from reset release to the end of the run.
+with the largest |Vgs|, |Vgd| and |Vds| of every MOS device of the copier core.
+
+As an oxide rating is read, the row's figure is the largest voltage that a
+device holds for HOLD_S or longer in the conversions after the start-up one.
+Beside it, without a limit, the bench prints the largest instantaneous value
+from reset release (edges included) and the largest held value in the
+start-up conversion.
 
 The devices and the nodes of their terminals are read from the very files
 that the deck includes, because an extracted netlist renumbers devices and
@@ -32,6 +37,11 @@ CORE_CELL = "core"
 GROUND = "0"
 PAIRS = (("gs", "gate", "source"), ("gd", "gate", "drain"), ("ds", "drain", "source"))
 SHOWN = 12
+
+# a voltage counts when a device holds it this long; waveforms are taken as
+# straight lines between the simulator's points and read on a fine grid
+HOLD_S = 10e-9
+GRID_STEPS = 100
 
 # the copiers' memory-switch lines, which must switch in every conversion
 # for the run to show a converter at work
@@ -180,14 +190,56 @@ def read_binary_raw(path):
             for column, name in enumerate(names)}
 
 
-def worst_stress(devices, vectors, start):
-    """The largest |Vgs|, |Vgd| and |Vds| of each device from `start` on."""
+def held_values(time, values, hold):
+    """For start times t, the smallest of `values` over [t, t + hold], the
+    waveform taken as straight lines between its points.
+
+    The starts are the simulator's points and a grid of hold / GRID_STEPS,
+    and each window ends on the last point at or before t + hold less one
+    grid step. Any interval of `hold` then holds a whole window, so the value
+    read is never below the one held, and above it by at most what the
+    waveform moves in one grid step. Returns (starts, held); with hold = 0
+    the points themselves.
+    """
+    if hold <= 0:
+        return time, values
+    if time[-1] - time[0] < hold:
+        raise BenchError(f"the window of {(time[-1] - time[0]) * 1e9:.3g} ns is shorter than "
+                         f"the {hold * 1e9:.3g} ns a voltage must be held")
+    step = hold / GRID_STEPS
+    fine = np.union1d(np.arange(time[0], time[-1], step), time)
+    resampled = np.interp(fine, time, values)
+    slack = hold * 1e-9
+    first = np.flatnonzero(fine + hold <= time[-1] + slack)
+    last = np.searchsorted(fine, fine[first] + hold - step + slack, side="right") - 1
+    lengths = last - first + 1
+
+    # smallest value over each [first, last], from a sparse table of minima
+    # over runs of 1, 2, 4 ... points
+    table = [resampled]
+    while 2 ** len(table) <= lengths.max():
+        span = 2 ** (len(table) - 1)
+        table.append(np.minimum(table[-1][:-span], table[-1][span:]))
+    level = np.floor(np.log2(lengths)).astype(int)
+    held = np.empty(first.size)
+    for k in np.unique(level):
+        chosen = level == k
+        lows = table[k]
+        held[chosen] = np.minimum(lows[first[chosen]], lows[last[chosen] - 2 ** k + 1])
+    return fine[first], held
+
+
+def worst_stress(devices, vectors, start, stop=None, hold=0.0):
+    """The largest |Vgs|, |Vgd| and |Vds| of each device between `start` and
+    `stop`, held for `hold` seconds or longer (0: the instantaneous value)."""
     if not devices:
         raise BenchError("no device to judge")
     time = vectors.get("time")
     if time is None:
         raise BenchError("the run has no time vector")
     window = time >= start
+    if stop is not None:
+        window &= time <= stop
     if not window.any():
         raise BenchError(f"the run holds no point after {start:.4g} s")
     time = time[window]
@@ -208,9 +260,10 @@ def worst_stress(devices, vectors, start):
         worst = None
         for pair, first, second in PAIRS:
             difference = np.abs(voltage(getattr(device, first)) - voltage(getattr(device, second)))
-            index = int(np.argmax(difference))
-            if worst is None or difference[index] > worst.volts:
-                worst = Stress(device, pair, float(difference[index]), float(time[index]))
+            starts, held = held_values(time, difference, hold)
+            index = int(np.argmax(held))
+            if worst is None or held[index] > worst.volts:
+                worst = Stress(device, pair, float(held[index]), float(starts[index]))
         results.append(worst)
     return sorted(results, key=lambda stress: stress.volts, reverse=True)
 
@@ -274,15 +327,26 @@ def main(folder, header, cells_path):
         raise BenchError(f"no compiled control at {control} (make rtl)")
     shutil.copy(control, Path(folder) / CONTROL.name)
     output = run_ngspice(folder, "stress", fill(template, header, cells_path, root, saved_nodes(devices)))
-    start = printed_values(output, ["from_s"])["from_s"]
+    times = printed_values(output, ["from_s", "steady_s", "end_s"])
+    start, steady, end = times["from_s"], times["steady_s"], times["end_s"]
     vectors = read_binary_raw(Path(folder) / "stress.raw")
     check_switching(vectors, start, float(os.environ["SIGNOFF_VDD"]))
-    results = worst_stress(devices, vectors, start)
+    held = worst_stress(devices, vectors, steady, end, HOLD_S)
+    instant = worst_stress(devices, vectors, start)
+    startup = worst_stress(devices, vectors, start, steady, HOLD_S)
 
-    print(f"worst terminal pairs from reset release at {start * 1e6:.4f} us")
-    print(table(results))
+    hold_ns = HOLD_S * 1e9
+    print(f"held {hold_ns:g} ns or longer, conversions after the start-up one, "
+          f"{steady * 1e6:.4f} to {end * 1e6:.4f} us (at: start of the hold)")
+    print(table(held))
+    print(f"\ninstantaneous, from reset release at {start * 1e6:.4f} us")
+    print(table(instant))
+    print(f"\nheld {hold_ns:g} ns or longer, start-up conversion, {start * 1e6:.4f} to {steady * 1e6:.4f} us")
+    print(table(startup))
     print(f"devices = {len(devices)}")
-    print(f"max_terminal_v = {results[0].volts:.4f}")
+    print(f"held_terminal_v = {held[0].volts:.4f}")
+    print(f"instant_terminal_v = {instant[0].volts:.4f}")
+    print(f"startup_held_v = {startup[0].volts:.4f}")
 
 
 if __name__ == "__main__":

@@ -131,10 +131,17 @@ XSWB   H    GSM  G    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XDUM   G    GSD  G    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dummy, one unit
 
 * Main bootstrap, referred to H
+* The top-plate switch XBM3 takes its gate from the bottom plate while on
+* and from VDDD while off, and the shield's source sits at VDDD while on, so
+* that no device holds more than VDDD between two terminals. The drive is
+* listed ahead of the bootstrap so that it is drawn at the row's end.
+XBM7   GTM  SMP  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds XBM3 off while the plate charges
+XBM8   GTM  SMP  CBM  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ XBM3's gate to the bottom plate while on
+XBM9   XBM  SMPB VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the shield's source at VDDD while on
 XCBM   CBM  CTM  sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                 $ 170 fF, against about 20 fF of wiring on GSM
 XBM1   CTM  GSM  VDDD CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ charges the top plate
 XBM2   CBM  SMPB VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ grounds the bottom plate
-XBM3   GSM  SMPB CTM  CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ top plate to the gate
+XBM3   GSM  GTM  CTM  CTM  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ top plate to the gate
 XBM4   CBM  GSM  H    VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ bottom plate to H
 XBM5   GSM  VDDD XBM  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ shields the pull-down
 XBM6   XBM  SMPB VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull-down
@@ -146,11 +153,14 @@ XBM6   XBM  SMPB VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XHS    H    GSM  HS   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tracks H while sampling
 XCHS   VSSA HS   VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ about 110 fF, hold capacitor
 
-* Dummy bootstrap, referred to HS
+* Dummy bootstrap, referred to HS, drawn and driven as the main one
+XBD7   GTD  SMPB VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM7
+XBD8   GTD  SMPB CBD  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM8
+XBD9   XBD  SMP  VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM9
 XCBD   CBD  CTD  sky130_fd_pr__cap_mim_m3_1 w=9 l=9                                                 $ as the main one, and holds GSD against H
 XBD1   CTD  GSD  VDDD CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM1
 XBD2   CBD  SMP  VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM2
-XBD3   GSD  SMP  CTD  CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM3
+XBD3   GSD  GTD  CTD  CTD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM3
 XBD4   CBD  GSD  HS   VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM4
 XBD5   GSD  VDDD XBD  VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM5
 XBD6   XBD  SMP  VSSD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as XBM6

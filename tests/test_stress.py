@@ -71,8 +71,12 @@ def test_schematic_memory_switch_driver():
     deck = (ROOT / "benches" / "stress.sp").read_text()
     devices = by_name(stress.core_devices(netlist.read_cells(text), stress.top_nodes(deck)))
     switch = devices["xdut.xcore.xcn1.xbm3"]
-    assert (switch.drain, switch.gate, switch.source) == ("xdut.xcore.xcn1.gsm", "xdut.mn1b",
+    assert (switch.drain, switch.gate, switch.source) == ("xdut.xcore.xcn1.gsm", "xdut.xcore.xcn1.gtm",
                                                          "xdut.xcore.xcn1.ctm")
+    # its gate is driven from CN1's own phase line, low side on the bottom plate
+    drive = devices["xdut.xcore.xcn1.xbm8"]
+    assert (drive.drain, drive.gate, drive.source) == ("xdut.xcore.xcn1.gtm", "xdut.mn1",
+                                                       "xdut.xcore.xcn1.cbm")
     assert devices["xdut.xcore.xrt.xs1s"].source == "xdut.sum"
 
 
@@ -96,6 +100,49 @@ def test_worst_pair_and_instant():
     assert worst.pair == "gd"
     assert worst.volts == pytest.approx(2.5)
     assert worst.instant == 2.0
+
+
+def test_held_value_of_a_plateau():
+    """A plateau of 3 V for 5 ns and of 2 V for 20 ns: 2 V is held for 10 ns."""
+    time = np.array([0.0, 1e-9, 6e-9, 7e-9, 27e-9, 28e-9, 40e-9])
+    values = np.array([0.0, 3.0, 3.0, 2.0, 2.0, 0.0, 0.0])
+    _, held = stress.held_values(time, values, 10e-9)
+    # the fastest edge moves 2 V/ns, so one grid step of 0.1 ns adds at most 0.2 V
+    assert 2.0 <= held.max() <= 2.2
+
+
+def test_held_value_is_never_below_the_one_held():
+    """A ramp up at 0.6 V/ns and down at 1/14 V/ns holds 2.4255 V for 10 ns,
+    the value where both ends of a 10 ns interval meet (by hand)."""
+    time = np.array([0.0, 5e-9, 6e-9, 20e-9, 40e-9, 41e-9, 60e-9])
+    values = np.array([0.0, 3.0, 3.0, 2.0, 2.0, 0.5, 0.5])
+    _, held = stress.held_values(time, values, 10e-9)
+    assert 2.4255 <= held.max() <= 2.4255 + 0.6 * 0.1
+
+
+def test_short_spike_is_not_held():
+    time = np.linspace(0, 100e-9, 1001)
+    values = np.where((time > 40e-9) & (time < 45e-9), 3.0, 1.0)
+    _, held = stress.held_values(time, values, 10e-9)
+    assert held.max() == pytest.approx(1.0)
+
+
+def test_window_shorter_than_the_hold_is_refused():
+    time = np.array([0.0, 5e-9])
+    with pytest.raises(stress.BenchError, match="shorter"):
+        stress.held_values(time, np.ones(2), 10e-9)
+
+
+def test_worst_stress_in_a_window_with_hold():
+    device = stress.Device("x1", "copier", "d", "g", "0")
+    time = np.linspace(0, 100e-9, 101)
+    drain = np.where(time < 50e-9, 2.5, 1.0)
+    drain[70] = 4.0
+    vectors = {"time": time, "d": drain, "g": np.zeros_like(time)}
+    # the 4 V point lasts 1 ns, the 2.5 V plateau ends at 49 ns
+    assert stress.worst_stress([device], vectors, 0.0, hold=10e-9)[0].volts == pytest.approx(2.5)
+    assert stress.worst_stress([device], vectors, 55e-9, 100e-9, 10e-9)[0].volts == pytest.approx(1.0)
+    assert stress.worst_stress([device], vectors, 55e-9, 100e-9)[0].volts == pytest.approx(4.0)
 
 
 def test_results_are_sorted():
