@@ -330,12 +330,12 @@ The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
      - Written into the README's pin table and results table.
      - README, Sections 1 and 2
    * - U2
-     - No bench looked at device terminal voltages; the n-copier's
-       bootstraps put up to 3.4 V across 1.8 V devices.
+     - No bench read terminal voltages; the n-copier's bootstraps held up
+       to 3.1 V across 1.8 V devices.
      - wears out the switches
-     - The stress bench and terminal_volts row. Five bootstrap redesigns
-       each worsened a converter row; still open (failure note 5.7).
-     - stress (ff_cold, -40 and 125 C)
+     - Top-plate switches gated from their bottom plates; p-copier G still
+       17 mV below ground after start-up (note 5.7).
+     - stress
    * - U3
      - With 1 pF on IREF, Ir1 followed the tenth digit: 2 LSB between
        conversions.

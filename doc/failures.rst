@@ -673,14 +673,49 @@ Each note gives the failure as it was met in a run, its cause and the fix.
       4.97 and 751 LSB; copier_pm unchanged; but dc_codes 4.98 at tt, 6.46
       at ss_hot and 2.53 at ff_cold, where the row held. Left out.
    5. The drawing of 4 with XBM9 and XBD9 twice as wide, and, apart, with
-      XBM10 and XBD10 at l = 0.5: dc_codes 6.15 and 5.73 LSB at ss_hot,
-      3.04 and 3.38 LSB at ff_cold. Left out.
+      XBM10 and XBD10 at l = 0.5 (device names of that netlist): dc_codes
+      6.15 and 5.73 LSB at ss_hot, 3.04 and 3.38 LSB at ff_cold. Left out.
+   6. The drive of 3 and 4, landed at commit 2cc0cd3, because the devices'
+      rating comes before the listed misses that it moves: XBM3's gate from an
+      inverter on SMP (XBM7, XBM8) whose low side is the bottom plate CBM,
+      the shield's source held at VDDD by XBM9 while on, and the same for
+      the dummy's bootstrap (XBD7 to XBD9); all six at 0.42/0.15, listed
+      ahead of each bootstrap. The n-copier is redrawn at 143.88 x 93.16 um
+      (129.00 x 89.80 before), and H reaches G through 0.22 fF. The row is
+      now read as an oxide rating: the largest voltage that a device holds
+      for 10 ns or longer in the two conversions after the start-up one.
+      On the previous netlist that read 2.955 V at -40 C and 3.080 V at
+      125 C (XBM3, gate to drain), with ``signoff sim signoff/melsi.toml
+      stress --corner ff_cold --at temp=T``. On this one it reads 1.997 V
+      and 1.984 V, and every device of the n-copiers' bootstraps holds
+      1.98 V or less. Instantaneous, from reset release, 2.24 V and 2.38 V
+      (XBM5, GSM to XBM, on the turn-off edge of the first conversion);
+      held in the start-up conversion, 2.06 V (the p-copier's G). The CI
+      run of commit 2cc0cd3 gave the same figures. The listed misses moved
+      in that run: dc_codes 2.43 LSB at tt (2.97 in the CI run of commit
+      01275ca), 6.05 at ss_hot (5.96) and 3.51 at ff_cold (1.29), and at
+      ss_cold the comparator gave P = 0 with Q = 1, which the post refuses;
+      transfer 8.64, 15.8, 6.19 and 577 LSB (8.55, 17.0, 5.79, 727); the
+      n-copier's zout 24.4 MOhm at tt and 15.6 at ss_hot (32.5 and 18.5),
+      as in attempt 3, whose drawing had the same 0.22 fF from H to G.
 
-   Open: the bootstraps are those of commit 31ecc16, and terminal_volts
-   stands in the pending list. The steady states of attempts 3 and 4 are
-   within the supply; what they miss is a converter figure that moves by
-   more than a tenth with the charge that the new drive leaves on G and
-   with the drawing (note 5.6). Still above 1.98 V: XBM5 on the turn-off
-   edge while H is above about 1.3 V (attempts 1, 3 and 4), the p-copier's
-   GC and G just after reset release (2.14 V in the CI run of commit
-   3f62d79), and the hold path's HTG.
+   Open: what is left above 1.98 V is outside the bootstraps. The start-up
+   conversion ends with the p-copier saturated (H at 0.12 V, F and G at
+   ground in its last sampling period). G holds that value into the next
+   conversion's first period, and while SUM swings to 1.84 V it is pulled
+   17 mV below ground at -40 C (4 mV at 125 C) for about 20 ns, so the
+   p-copier's M1 and its dummy switch hold 1.997 V. In conversion 2 the
+   same G stays above 0.26 V. The n-copiers' HTG rises about 1 mV above
+   VDDD for about 15 ns while H and T ramp after the join, through XHT's
+   gate against the weak pull-up XHTP.
+
+   With this netlist adc_dc at tt reads dc_codes 2.43 LSB (2.97 before)
+   and power 0.4031 mW, against 0.3971 mW and the 0.4 mW row. The new
+   devices draw from VDDD alone. Each of the eight levels' conversions,
+   measured by a copy of the deck with one measurement a conversion (runs
+   outside the benches, both netlists), moved by up to 6 uW, some up and
+   some down: 0.3699, 0.3729, 0.3844, 0.3830, 0.3911, 0.3935, 0.3922 and
+   0.3971 mW before, and 0.3702, 0.3769, 0.3803, 0.3811, 0.3857, 0.3923,
+   0.3946 and 0.4031 mW now, from 0.35 to 9.31 uA. The row's figure is the
+   last of these and follows the path of decisions in that conversion; the
+   row has had no margin for it.

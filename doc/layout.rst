@@ -16,7 +16,7 @@ together.
 .. image:: core_layout.png
    :width: 100%
 
-The picture shows the core as drawn at commit 2a62280 (from left to right
+The picture shows the core as drawn at commit 2cc0cd3 (from left to right
 CN1, CN2, CP1 and the routing switches). It is made by
 ``make doc/core_layout.png``, which runs the script with ``--png`` and
 KLayout's Python module and the PDK's layer properties.
@@ -100,7 +100,7 @@ where the core's nets are joined. The core's ports are labelled on met4.
 =========
 
 The figures below come from ``make layout`` and ``signoff run
-signoff/copiers.toml`` in the CI run of the README (commit 2a62280). The
+signoff/copiers.toml`` in the CI run of the README (commit 2cc0cd3). The
 device counts give the netlist's elements and the devices that Magic
 extracts (one a finger, with the M1 dummies, MIM capacitors apart).
 
@@ -115,10 +115,10 @@ extracts (one a finger, with the M1 dummies, MIM capacitors apart).
      - DRC
      - LVS
    * - ncopier
-     - 129.00 x 89.80
-     - 11512
-     - 89, 112
-     - 1017.0
+     - 143.88 x 93.16
+     - 13329
+     - 95, 121
+     - 1139.3
      - clean
      - match
    * - pcopier
@@ -136,7 +136,7 @@ extracts (one a finger, with the M1 dummies, MIM capacitors apart).
      - clean
      - match
    * - core
-     - 390.37 x 148.01
+     - 420.13 x 148.01
      - not checked
      -
      -
@@ -154,14 +154,20 @@ bench at tt). The couplings of G to its switched lines come out equal.
      - Total (fF)
      - Largest couplings (fF)
    * - n-copier G
-     - 19.7
-     - VSSA 17.9, D 0.88, GSM 0.29, GSD 0.29
+     - 20.4
+     - VSSA 18.3, D 0.75, GSM 0.29, GSD 0.29, H 0.22
    * - n-copier GSM
-     - 16.8
-     - VSSA 4.5, H 4.0, SMPB 2.9, VDDD 2.3
+     - 21.1
+     - VSSD 4.3, VSSA 4.3, GSD 4.2, H 3.7, VDDD 2.4
    * - n-copier GSD
-     - 12.1
-     - VSSA 3.3, VDDD 2.5, H 1.9, SMP 1.2
+     - 14.2
+     - VSSA 4.7, GSM 4.2, VDDD 2.6, VSSD 0.86
+   * - n-copier GTM (XBM3's gate)
+     - 13.2
+     - VSSA 10.9, CTM 0.78, SMP 0.29, CBM 0.26
+   * - n-copier GTD (XBD3's gate)
+     - 12.5
+     - VSSA 10.1, CTD 0.72, CBD 0.32, SMPB 0.29
    * - p-copier G
      - 5.2
      - VSSA 2.9, VDDA 1.1, F 0.41, SMPB 0.30, SMP 0.29
@@ -179,21 +185,22 @@ ss_hot the n-copier (failure note 5.4).
    * - Figure
      - Extracted
    * - zout_ncopier_mohm
-     - 32.532
+     - 24.372
    * - zout_pcopier_mohm
      - 21.639
    * - n-copier held current at 0, 18 and 36 uA (uA)
-     - -0.524, 17.549, 35.632
+     - -0.501, 17.574, 35.671
    * - p-copier held current at 0, 18 and 36 uA (uA)
      - -0.042, -18.054, -36.100
 
 5 Limits
 ========
 
-The bootstrap capacitors (50 fF) see 17.4 fF (GSM) and 20.1 fF (GSD) of
-wiring. By hand from these figures, the bootstrapped gate drive falls from
-about 0.95 VDDD to about 0.7 VDDD. This was not simulated at ss_cold,
-where the switch has the least overdrive.
+The bootstrap capacitors (170 fF) see 21.1 fF (GSM) and 14.2 fF (GSD) of
+wiring. By hand from these figures, the bootstrapped gate drive is about
+0.89 VDDD and 0.92 VDDD before the gate load of the switches themselves.
+This was not simulated at ss_cold, where the switch has the least
+overdrive.
 
 The core level is drawn for the picture and for wiring lengths only. No
 DRC, LVS or extraction is run on it, and its wire loads stay as estimates

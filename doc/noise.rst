@@ -126,9 +126,10 @@ The supply current of each block was taken from VDDA over one conversion by
 ``make bench-review BENCH=review_power CORNER=tt`` on the schematic at
 commit 28f85c4, before the n-copier's folded amplifier, with IIN = 9.31 uA.
 The row's own figure is that of adc_dc with the copiers extracted and IREF
-drawn through 10 MOhm with 1 pF, 0.3971 mW in the CI run of commit 01275ca,
-which meets the 0.4 mW row by 2.9 uW. The figure follows the decisions of
-the measured conversion by a few uW (failure note 4.11). The row counts VDDA alone; VDDD of the analog top (switch drivers,
+drawn through 10 MOhm with 1 pF, 0.4031 mW in the CI run of commit 2cc0cd3,
+which misses the 0.4 mW row by 3.1 uW. The figure follows the decisions of
+the measured conversion by up to 6 uW either way (failure notes 4.11 and
+5.7). The row counts VDDA alone; VDDD of the analog top (switch drivers,
 comparator latches, bootstrap drivers) is not included.
 
 .. list-table::
@@ -158,4 +159,4 @@ comparator latches, bootstrap drivers) is not included.
 
 The reference is the largest block after the core, and no attempt has yet
 been made on its current. The power row has no margin for any added
-current.
+current, nor for the spread that the decisions give.

@@ -44,7 +44,7 @@ doc/.
 | Pin | What it is | Source in the benches |
 |---|---|---|
 | IIN | input, a sink of 0 to 10 uA | 5 MOhm with 2 pF (adc_dc, loops, noise). The source may have at most 2 pF: conveyor_pm is taken with 2 pF, and with 5 pF the pin loop failed the 45 deg row at tt (a loops run outside the benches) |
-| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin reaches the reference through a common gate and sits 0.18 to 0.25 V below V_IO: 0.23 V at ff and 125 C to 0.43 V at ss and -40 C (runs by hand of refdroop's deck at commit 01275ca, failure note 4.11), where the source must still sink its current | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop, loops): the reference and power rows hold with that source. 18 uA through 10 MOhm alone (transfer, stress) |
+| IREF | reference, an 18 uA sink (Ir): the residue range is 2 Ir = 36 uA, so IIN spans 0 to 10 uA. The pin reaches the reference through a common gate and sits 0.18 to 0.25 V below V_IO: 0.23 V at ff and 125 C to 0.43 V at ss and -40 C (runs by hand of refdroop's deck at commit 01275ca, failure note 4.11), where the source must still sink its current | 18 uA through 10 MOhm with 1 pF beside it, for the source device and its line (adc_dc, refdroop, loops, stress): the reference row holds with that source. 18 uA through 10 MOhm alone (transfer) |
 | IBIAS | bias, a 5 uA sink | 5 uA through 10 MOhm (every bench) |
 | CLK | 8 MHz clock, 32 periods a conversion | 50 Ohm, 1 ns edges |
 | RST_N | reset, active low | released 24.5 clock periods (3.06 us) after both supplies start a 1 us ramp from 0 V (adc_dc) |
@@ -62,40 +62,40 @@ released 0.3 us later, the second word was also 83 LSB off.
 ## 2 Results
 
 The table gives every row of the specification with the run that made its figure. The run is
-.ci/run in a fresh clone at commit 01275ca (2026-12-23), which ran `make test`: pytest, then
+.ci/run in a fresh clone at commit 2cc0cd3 (2026-12-23), which ran `make test`: pytest, then
 signoff/copiers.toml and signoff/melsi.toml. Both configurations ended in SIGNOFF OPEN, so every
 row that fails stands in signoff/pending; neither is signed off. "Extracted" means that the
 copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
 other blocks from their netlists; "schematic" means every block from its netlist. Figures in
 bold miss their limit. The model, the control's bench and the flow are not built yet. adc_dc,
-refdroop and loops take IREF through 10 MOhm with 1 pF beside it; the figures before that
+refdroop, loops and stress take IREF through 10 MOhm with 1 pF beside it; the figures before that
 capacitance and the reference's present input are in doc/failures.rst, note 4.11.
 
 | Row | Limit | Figure | Corner | Source | Run | Verdict |
 |---|---|---|---|---|---|---|
-| dc_codes_tt | at most 2 LSB | **2.97** LSB | tt | extracted | CI run | missed |
-| dc_codes | at most 2 LSB | **2.97**, **5.96**, 1.29, no transfer | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. With eight levels spread evenly over 0 to 10 uA (runs outside the benches, failure note 4.11): 3.35, 3.38 and 1.78 LSB at tt, ss_hot and ff_cold; at ss_hot the top levels' codes moved by up to 28 codes with changes to the reference alone | missed |
-| power | at most 0.4 mW | 0.3971 mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included | tt | extracted | CI run | met, by 2.9 uW |
-| dc_codes_500k (stretch) | at most 2 LSB | 73.6 LSB | tt, 16 MHz | extracted | CI run | missed |
-| transfer | at most 0.5 LSB | **8.55**, **17.0**, **5.79**, **727** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
-| zout | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run | missed |
-| zout_drawn | at least 30 MOhm | **21.6**, **18.5**, **18.7**, **18.5** MOhm | each corner at 125 C | extracted | CI run (copiers) | missed |
+| dc_codes_tt | at most 2 LSB | **2.43** LSB | tt | extracted | CI run | missed |
+| dc_codes | at most 2 LSB | **2.43**, **6.05**, **3.51**, no figure | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. At ss_cold the post refuses the run: the comparator gives P = 0 with Q = 1. At ss_hot the top levels' codes moved by up to 28 codes with changes to the reference alone (failure note 4.11) | missed |
+| power | at most 0.4 mW | **0.4031** mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. The figure follows the decisions of the measured conversion: the eight levels' conversions moved by up to 6 uW either way with the n-copier's bootstrap drive, which draws from VDDD (failure note 5.7) | tt | extracted | CI run | missed |
+| dc_codes_500k (stretch) | at most 2 LSB | 59.9 LSB | tt, 16 MHz | extracted | CI run | missed |
+| transfer | at most 0.5 LSB | **8.64**, **15.8**, **6.19**, **577** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| zout | at least 30 MOhm | **21.6**, **15.6**, **18.7**, **15.6** MOhm | each corner at 125 C | extracted | CI run | missed |
+| zout_drawn | at least 30 MOhm | **21.6**, **15.6**, **18.7**, **15.6** MOhm | each corner at 125 C | extracted | CI run (copiers) | missed |
 | drc, lvs (copier core) | clean, match | clean, match | | drawn | CI run (copiers) | met |
 | copier_pm | at least 45 deg | 47.6, **43.8**, **43.0**, **40.6** deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | conveyor_pm | at least 45 deg | 56.3, 56.4, 56.0, 57.4 deg | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | met |
-| terminal_volts (own) | at most 1.98 V | **3.26**, **3.41** V | ff_cold at -40 C and 125 C | extracted | CI run | missed |
+| terminal_volts (own) | at most 1.98 V held for 10 ns, conversions after the start-up one | **1.997**, **1.984** V (the p-copier's G below ground after the start-up conversion, failure note 5.7); beside it, without a limit: 2.24 and 2.38 V instantaneous from reset release, 2.06 and 2.06 V held in the start-up conversion | ff_cold at -40 C and 125 C | extracted | CI run | missed |
 | level1 | within 0.125 FS at 3 sigma | -0.064..+0.072, -0.069..+0.045, -0.062..+0.097, -0.091..+0.055 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | met |
 | level2 | within 0.125 FS at 3 sigma | -0.106..+0.091, -0.105..+0.048, -0.106..**+0.133**, **-0.136**..+0.080 FS | tt, ss_hot, ff_cold, ss_cold, 20 samples | schematic | CI run | missed |
 | reference | at most 0.25 LSB | 0.137, 0.140, 0.136, 0.140 LSB | each corner at 125 C | schematic | CI run | met |
-| noise_ncopier (own) | at most 11 nA | **142.7**, **122.3**, **164.8**, **145.6** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
+| noise_ncopier (own) | at most 11 nA | **142.6**, **122.6**, **164.8**, **146.4** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | noise_pcopier (own) | at most 11 nA | **131.1**, **103.2**, **164.6**, **95.2** nA | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
-| noise_conveyor (own) | at most 3 nA | **4.41**, **4.14**, **4.70**, **4.47** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | CI run | missed |
+| noise_conveyor (own) | at most 3 nA | **4.40**, **4.14**, **4.68**, **4.48** nA | tt, ss_hot, ff_cold, ss_cold | extracted CN2 | CI run | missed |
 | sndr, sndr_55 (stretch) | at least 52 dB, 55 dB | not built | | model | | open |
 | agreement | at most 1 LSB | not built | | model | | open |
 | logic_bench, logic_checks, logic_reset | 0 failures, 100 checks, 0 unknowns | not built | | | | open |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 violations | not built | | | | open |
 
-In zout, the n-copier reads 32.5, 18.5, 27.0 and 18.5 MOhm and the p-copier 21.6, 18.6, 18.7 and
+In zout, the n-copier reads 24.4, 15.6, 24.6 and 15.6 MOhm and the p-copier 21.6, 18.6, 18.7 and
 18.6 MOhm. Both planted faults were caught in the CI run: the grounded conveyor compensation by
 the converter's configuration, and the dummy's gate on the switch line by LVS of the copiers.
 
@@ -172,21 +172,29 @@ On commit c29bea4, which took those figures into this file and the pending list,
 gave the same figures and ended the same way, and on commit 6b04899 (refdroop's refresh-order
 check restored) 1755 s, with the same figures and end.
 
-The longest run of each bench with every bench running at once is given below, the larger of the
-CI run and of the full run at commit 28f85c4 (which shared the machine with other work). Each
-bench's time-out in signoff/melsi.toml is at least twice that figure; the stress bench's figure is from the CI run of commit 3f62d79, and refdroop's, for its four conversions, from the CI run of commit 065e1f0 (file times of its run folders). The CI run alone gave adc_dc
-10.5, transfer 12.4, loops 2.6, zout 2.6, levels 1.2, refdroop 1.5 and noise 0.2 minutes.
+At commit 2cc0cd3 (the n-copier's bootstrap drive and the held reading of terminal_volts),
+.ci/run took 3465 s (57.8 minutes) in a fresh clone with an empty HOME, exited 0 and ended in
+SIGNOFF OPEN for both configurations. That is twice the 30 minutes that CI aims at, and every
+bench ran about 1.4 times longer than in the CI runs before. The machine was slower that day: a
+run of adc_dc at tt on the previous netlist took 12.1 minutes with one other run beside it (12.5
+on this netlist), where it took at most 10.5 minutes with every bench at once in the CI runs
+before.
+
+The longest run of each bench with every bench running at once is given below, from the file
+times of the run folders of the CI run of commit 2cc0cd3, the slowest so far (levels from the
+full run at commit 28f85c4). Each bench's time-out in signoff/melsi.toml and
+signoff/copiers.toml is at least twice that figure.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
 |---|---|---|---|
-| adc_dc | 5 (four corners, and 16 MHz at tt) | 15.6 | 35 |
-| transfer | 4 | 18.3 | 40 |
-| loops | 4 | 3.8 | 10 |
-| zout | 4 (and 4 in copiers) | 3.5 | 8 |
+| adc_dc | 5 (four corners, and 16 MHz at tt) | 20.2 | 45 |
+| transfer | 4 | 25.3 | 55 |
+| loops | 4 | 4.8 | 12 |
+| zout | 4 (and 4 in copiers, 4.9) | 4.7 | 12 |
 | levels | 80 (20 samples a corner) | 2.5 | 6 |
-| refdroop | 4 | 2.2 | 8 |
-| noise | 4 | 0.25 | 2 |
-| stress | 2 (ff_cold at -40 C and 125 C) | 2.6 | 12 |
+| refdroop | 4 | 3.7 | 10 |
+| noise | 4 | 0.3 | 2 |
+| stress | 2 (ff_cold at -40 C and 125 C) | 6.2 | 16 |
 
 ## 5 Files
 
