@@ -174,27 +174,30 @@ check restored) 1755 s, with the same figures and end.
 
 At commit 2cc0cd3 (the n-copier's bootstrap drive and the held reading of terminal_volts),
 .ci/run took 3465 s (57.8 minutes) in a fresh clone with an empty HOME, exited 0 and ended in
-SIGNOFF OPEN for both configurations. That is twice the 30 minutes that CI aims at, and every
-bench ran about 1.4 times longer than in the CI runs before. The machine was slower that day: a
-run of adc_dc at tt on the previous netlist took 12.1 minutes with one other run beside it (12.5
-on this netlist), where it took at most 10.5 minutes with every bench at once in the CI runs
-before.
+SIGNOFF OPEN for both configurations. On commit 0062fb0, which took those figures into this file,
+the pending list and the documents and lengthened the time-outs, it took 3997 s (66.6 minutes),
+gave the same figures and ended the same way. That is more than twice the 30 minutes that CI
+aims at, and every bench ran 1.4 to 1.6 times longer than in the CI runs before. The machine was
+slower that day: a run of adc_dc at tt on the previous netlist took 12.1 minutes with one other
+run beside it (12.5 on this netlist), where it took at most 10.5 minutes with every bench at once
+in the CI runs before.
 
 The longest run of each bench with every bench running at once is given below, from the file
-times of the run folders of the CI run of commit 2cc0cd3, the slowest so far (levels from the
+times of the run folders of the CI run of commit 0062fb0, the slowest so far (levels from the
 full run at commit 28f85c4). Each bench's time-out in signoff/melsi.toml and
-signoff/copiers.toml is at least twice that figure.
+signoff/copiers.toml is at least twice that figure; the time-outs were set from these figures
+after that run.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
 |---|---|---|---|
-| adc_dc | 5 (four corners, and 16 MHz at tt) | 20.2 | 45 |
-| transfer | 4 | 25.3 | 55 |
-| loops | 4 | 4.8 | 12 |
-| zout | 4 (and 4 in copiers, 4.9) | 4.7 | 12 |
+| adc_dc | 5 (four corners, and 16 MHz at tt) | 22.8 | 50 |
+| transfer | 4 | 29.4 | 60 |
+| loops | 4 | 5.6 | 12 |
+| zout | 4 (and 4 in copiers, 5.4) | 5.7 | 12 |
 | levels | 80 (20 samples a corner) | 2.5 | 6 |
-| refdroop | 4 | 3.7 | 10 |
+| refdroop | 4 | 4.2 | 10 |
 | noise | 4 | 0.3 | 2 |
-| stress | 2 (ff_cold at -40 C and 125 C) | 6.2 | 16 |
+| stress | 2 (ff_cold at -40 C and 125 C) | 7.2 | 16 |
 
 ## 5 Files
 
