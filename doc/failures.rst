@@ -684,10 +684,10 @@ Each note gives the failure as it was met in a run, its cause and the fix.
       (129.00 x 89.80 before), and H reaches G through 0.22 fF. The row is
       now read as an oxide rating: the largest voltage that a device holds
       for 10 ns or longer in the two conversions after the start-up one.
-      On the previous netlist that read 2.955 V at -40 C and 3.080 V at
-      125 C (XBM3, gate to drain), with ``signoff sim signoff/melsi.toml
-      stress --corner ff_cold --at temp=T``. On this one it reads 1.997 V
-      and 1.984 V, and every device of the n-copiers' bootstraps holds
+      On the netlist of commit aafa5af that read 2.955 V at -40 C and
+      3.080 V at 125 C (XBM3, gate to drain), with ``signoff sim
+      signoff/melsi.toml stress --corner ff_cold --at temp=T``. The same
+      runs on commit 2cc0cd3 read 1.997 V and 1.984 V, and every device of the n-copiers' bootstraps holds
       1.98 V or less. Instantaneous, from reset release, 2.24 V and 2.38 V
       (XBM5, GSM to XBM, on the turn-off edge of the first conversion);
       held in the start-up conversion, 2.06 V (the p-copier's G). The CI
@@ -699,7 +699,8 @@ Each note gives the failure as it was met in a run, its cause and the fix.
       n-copier's zout 24.4 MOhm at tt and 15.6 at ss_hot (32.5 and 18.5),
       as in attempt 3, whose drawing had the same 0.22 fF from H to G.
 
-   Open: what is left above 1.98 V is outside the bootstraps. The start-up
+   Open: what is left above 1.98 V is outside the bootstraps. In the
+   waveforms of the stress run at -40 C on commit 2cc0cd3, the start-up
    conversion ends with the p-copier saturated (H at 0.12 V, F and G at
    ground in its last sampling period). G holds that value into the next
    conversion's first period, and while SUM swings to 1.84 V it is pulled
@@ -709,11 +710,13 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    VDDD for about 15 ns while H and T ramp after the join, through XHT's
    gate against the weak pull-up XHTP.
 
-   With this netlist adc_dc at tt reads dc_codes 2.43 LSB (2.97 before)
+   On commit 2cc0cd3 adc_dc at tt (``signoff sim signoff/melsi.toml adc_dc
+   --corner tt --at fclk=8e6``, and the CI run) reads dc_codes 2.43 LSB
+   (2.97 before)
    and power 0.4031 mW, against 0.3971 mW and the 0.4 mW row. The new
    devices draw from VDDD alone. Each of the eight levels' conversions,
    measured by a copy of the deck with one measurement a conversion (runs
-   outside the benches, both netlists), moved by up to 6 uW, some up and
+   outside the benches, at commits aafa5af and 2cc0cd3), moved by up to 6 uW, some up and
    some down: 0.3699, 0.3729, 0.3844, 0.3830, 0.3911, 0.3935, 0.3922 and
    0.3971 mW before, and 0.3702, 0.3769, 0.3803, 0.3811, 0.3857, 0.3923,
    0.3946 and 0.4031 mW now, from 0.35 to 9.31 uA. The row's figure is the

@@ -75,7 +75,7 @@ capacitance and the reference's present input are in doc/failures.rst, note 4.11
 |---|---|---|---|---|---|---|
 | dc_codes_tt | at most 2 LSB | **2.43** LSB | tt | extracted | CI run | missed |
 | dc_codes | at most 2 LSB | **2.43**, **6.05**, **3.51**, no figure | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. At ss_cold the post refuses the run: the comparator gives P = 0 with Q = 1. At ss_hot the top levels' codes moved by up to 28 codes with changes to the reference alone (failure note 4.11) | missed |
-| power | at most 0.4 mW | **0.4031** mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. The figure follows the decisions of the measured conversion: the eight levels' conversions moved by up to 6 uW either way with the n-copier's bootstrap drive, which draws from VDDD (failure note 5.7) | tt | extracted | CI run | missed |
+| power | at most 0.4 mW | **0.4031** mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. The figure follows the decisions of the measured conversion (failure note 5.7) | tt | extracted | CI run | missed |
 | dc_codes_500k (stretch) | at most 2 LSB | 59.9 LSB | tt, 16 MHz | extracted | CI run | missed |
 | transfer | at most 0.5 LSB | **8.64**, **15.8**, **6.19**, **577** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | zout | at least 30 MOhm | **21.6**, **15.6**, **18.7**, **15.6** MOhm | each corner at 125 C | extracted | CI run | missed |
