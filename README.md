@@ -178,8 +178,9 @@ SIGNOFF OPEN for both configurations. On commit 0062fb0, which took those figure
 the pending list and the documents and lengthened the time-outs, it took 3997 s (66.6 minutes),
 gave the same figures and ended the same way. That is more than twice the 30 minutes that CI
 aims at, and every bench ran 1.4 to 1.6 times longer than in the CI runs before. The machine was
-slower that day: a run of adc_dc at tt on the previous netlist took 12.1 minutes with one other
-run beside it (12.5 on this netlist), where it took at most 10.5 minutes with every bench at once
+slower that day: a run of adc_dc at tt on the netlist of commit aafa5af took 12.1 minutes with
+one other run beside it (12.5 on that of commit 2cc0cd3; runs outside the benches, failure note
+5.7), where it took at most 10.5 minutes with every bench at once
 in the CI runs before.
 
 The longest run of each bench with every bench running at once is given below, from the file
