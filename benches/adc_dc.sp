@@ -1,8 +1,10 @@
 * adc_dc  --  whole converter at eight DC input levels, from power-up
 * ----------------------------------------------------------------------------
-* Ten conversions: two at 5 uA (discarded), then the eight levels. Every gate
-* starts discharged (uic) and the supplies ramp from zero. The logic runs in
-* d_cosim; its outputs drive the phases block through dac bridges.
+* Eleven conversions: two at 5 uA (discarded), the eight levels of the code
+* error, then one at the top of the input range, 10 uA, for power alone.
+* Every gate starts discharged (uic) and the supplies ramp from zero. The
+* logic runs in d_cosim; its outputs drive the phases block through dac
+* bridges. Power is the largest VDDA power of the nine kept conversions.
 
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/melsi.spice
@@ -14,7 +16,7 @@
 .param t0    = {25*tclk}
 .param tconv = {32*tclk}
 .param tstep = {t0 - 16*tclk}
-.param tstop = {t0 + 10*tconv + 3*tclk}
+.param tstop = {t0 + 11*tconv + 3*tclk}
 
 * supplies through their source resistance
 VDDA  vdda_s 0 pwl(0 0 {tramp} {vdd})
@@ -37,7 +39,8 @@ IIN   IIN 0 pwl(0 0 {tramp} 5u
 + {tstep+6*tconv} 4.18u {tstep+6*tconv+10n} 5.47u
 + {tstep+7*tconv} 5.47u {tstep+7*tconv+10n} 6.73u
 + {tstep+8*tconv} 6.73u {tstep+8*tconv+10n} 8.02u
-+ {tstep+9*tconv} 8.02u {tstep+9*tconv+10n} 9.31u)
++ {tstep+9*tconv} 8.02u {tstep+9*tconv+10n} 9.31u
++ {tstep+10*tconv} 9.31u {tstep+10*tconv+10n} 10u)
 RIN   IIN 0 5meg
 CIN   IIN 0 2p
 IREF  IREF 0 pwl(0 0 {tramp} 18u)
@@ -78,8 +81,8 @@ AOUT  [dmn1 dmn1b dmn2 dmn2b dmp3 dmp3b dma1 dma1b dma2 dma2b
 + v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(VDDA)
 
 .csparam tstop = {tstop}
-.csparam tfrom = {t0+9*tconv}
-.csparam tto   = {t0+10*tconv}
+.csparam t0    = {t0}
+.csparam tconv = {tconv}
 .csparam vsup  = {vdd}
 
 * ngspice lowers trtol to 1 whenever an XSPICE device is present, but the
@@ -89,8 +92,21 @@ AOUT  [dmn1 dmn1b dmn2 dmn2b dmp3 dmp3b dma1 dma1b dma2 dma2b
 set xtrtol=7
 option klu
 tran 1n $&tstop 0 5n uic
-meas tran idda avg i(VDDA) from=$&tfrom to=$&tto
-let analog_power_mw = -idda*vsup*1e3
+* VDDA power of each kept conversion (2 to 10), and the largest of them
+let pmax = 0
+let n = 2
+while n < 11
+  let tfrom = t0 + n*tconv
+  let tto = tfrom + tconv
+  meas tran idda avg i(VDDA) from=$&tfrom to=$&tto
+  let pconv = -idda*vsup*1e3
+  echo "conversion $&n: $&pconv mW from VDDA"
+  if pconv > pmax
+    let pmax = pconv
+  end
+  let n = n + 1
+end
+let analog_power_mw = pmax
 echo "analog_power_mw = $&analog_power_mw"
 set wr_singlescale
 set wr_vecnames

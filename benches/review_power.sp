@@ -3,9 +3,10 @@ review_power  --  supply current of each block over one conversion
 * review_power.sp  --  supply current of each block over one conversion
 * ----------------------------------------------------------------------------
 * The converter of adc_dc with every block's VDDA pin on its own ammeter, at
-* IIN = 9.31 uA. The first conversion after reset refreshes the references in
-* every idle period, so the currents are taken over the third. IIN, IREF and
-* IBIAS are drawn from VDDA through the blocks whose pins they leave by.
+* IIN = 10 uA, the top of the input range. The first conversion after reset
+* refreshes the references in every idle period, so the currents are taken
+* over the third. IIN, IREF and IBIAS are drawn from VDDA through the blocks
+* whose pins they leave by.
 
 .include $ROOT/spice/core.spice
 
@@ -30,7 +31,7 @@ VCLK  clk_s 0 pulse(0 {vddd} 0 1n 1n {tclk/2-1n} {tclk})
 RCLK  clk_s CLK 50
 
 * bench currents
-IIN   IIN 0 pwl(0 0 {tramp} 9.31u)
+IIN   IIN 0 pwl(0 0 {tramp} 10u)
 RIN   IIN 0 5meg
 CIN   IIN 0 2p
 IREF  IREF 0 pwl(0 0 {tramp} 18u)

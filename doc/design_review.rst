@@ -343,3 +343,10 @@ The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
      - Refresh in periods 1 and 2 after period 0 dumps both; IREF enters
        through a common gate (note 4.11).
      - refdroop; adc_dc
+   * - U4
+     - adc_dc read power at 9.31 uA alone; at 10 uA the converter drew
+       0.4017 mW.
+     - misses the power row
+     - A 10 uA conversion joins the figure; bias branches that only set a
+       gate at a quarter unit, n-copier J at 11 units (note 6.1).
+     - adc_dc

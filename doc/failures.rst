@@ -722,3 +722,51 @@ Each note gives the failure as it was met in a run, its cause and the fix.
    0.3946 and 0.4031 mW now, from 0.35 to 9.31 uA. The row's figure is the
    last of these and follows the path of decisions in that conversion; the
    row has had no margin for it.
+
+6 Power
+=======
+
+6.1 Analog power at the top of the input range
+   adc_dc took its power figure from its last conversion, at 9.31 uA, so
+   the full-scale end was never measured. The bench now adds a conversion
+   at 10 uA, outside the code fit, and takes the largest VDDA power of
+   conversions 2 to 10. On the netlist of commit fc5575e it read 0.4039 mW
+   (conversion 9, whose second half is already at 10 uA) and 0.4017 mW at
+   10 uA, against 0.4 mW, and 0.3702 mW at 0.35 uA: VDDA current rises by
+   about 1.8 uA for each uA of IIN. Each run below is ``signoff sim signoff/melsi.toml
+   BENCH --corner C`` on that netlist with the change named (adc_dc with
+   ``--at fclk=8e6``), against the CI run of commit 2cc0cd3.
+
+   Cause: branches that only set a gate voltage or keep a node alive ran
+   at a full 1.25 uA unit, and the row had no margin for them at 10 uA.
+
+   1. Every such branch at a quarter unit (the n-copier's PC line, the
+      p-copier's VC and VPC lines, the reference's PC line) and the
+      keep-alives at w = 0.5: 0.3887 mW, but dc_codes 11.8 LSB at tt,
+      reference 0.91 LSB at ss_hot and the p-copier's zout 2.7 MOhm at tt.
+      A pfet source of w = 1 from a w = 4 diode carries 0.59 uA, not 0.31,
+      and w = 0.5 from w = 2 carries 0.56 to 0.61, so the quarter diodes
+      sat off their voltages. Left out.
+   2. Each branch alone, with long sources (w = 4, l = 8, 0.26 uA) and
+      long diodes. Kept: the n-copier's PC line (zout 17.2 against 15.6
+      MOhm at ss_hot), the p-copier's VN2 line (copier_pm 42.6 against
+      40.6 deg at ss_cold), the keep-alives at w = 0.5 (reference 0.060
+      LSB at ss_hot; at 0.27 uA it read 0.171), J of the n-copier at 11
+      units (zout 20.9 MOhm at ss_hot, copier_pm unchanged). Left out: the
+      p-copier's VC line (zout 18.1 against 21.6 MOhm at tt), the
+      reference's PC line (0.75 LSB stacked, 0.94 long) and VBS line (0.95
+      LSB), the n-copier's amplifier tail at two units (zout 11.1 MOhm at
+      ss_hot), the p-copier's follower at three units (copier_pm 39.1 deg
+      at ss_cold). J at 10 units leaves M1 9 mV of linear margin at
+      ss_cold in make size and was not taken. The p-copier's VPC line at a
+      quarter read 21.9 against 21.6 MOhm at tt.
+   3. The kept branches together with the VPC line: 0.3892 mW, reference
+      0.060 LSB at ss_hot and ss_cold, zout 21.9 and 18.9 MOhm at tt and
+      ss_hot, copier_pm 47.9, 44.1 and 42.8 deg at tt, ff_cold and
+      ss_cold, but dc_codes 5.08 LSB at tt. Left out. Without each part in
+      turn, dc_codes at tt read 5.42 (keep-alives), 2.60 (VPC), 5.34
+      (J), 1.69 (n-copier's PC) and 5.54 LSB (VN2), and the keep-alives
+      alone 5.04 LSB, so the figure moves by several LSB with any of these
+      changes and no single branch carries it.
+   4. Landed: attempt 3 without the VPC line, 0.3872 mW and dc_codes 2.60
+      LSB at tt.

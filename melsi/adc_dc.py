@@ -13,9 +13,12 @@ from pathlib import Path
 
 from melsi import fit, rsd, waveforms
 
-# the bench's levels, in the order of its conversions
-LEVELS_UA = [5.0, 5.0, 0.35, 1.62, 2.91, 4.18, 5.47, 6.73, 8.02, 9.31]
+# the bench's levels, in the order of its conversions; the code error is
+# fitted over conversions DISCARDED to FITTED - 1, and the last one, at the
+# top of the input range, is there for the power figure (the deck's)
+LEVELS_UA = [5.0, 5.0, 0.35, 1.62, 2.91, 4.18, 5.47, 6.73, 8.02, 9.31, 10.0]
 DISCARDED = 2
+FITTED = 10
 LSB = 10e-6 / 1024
 STABLE = 10e-9
 WORD_BITS = 12
@@ -87,12 +90,14 @@ def main(folder):
         if decoded != dout:
             raise BenchError(f"conversion {number}: P/Q stream gives {decoded}, DOUT {dout}")
 
-    inputs = [level * 1e-6 for level in LEVELS_UA[DISCARDED:]]
-    codes = [dout for _, dout in words[DISCARDED:]]
+    inputs = [level * 1e-6 for level in LEVELS_UA[DISCARDED:FITTED]]
+    codes = [dout for _, dout in words[DISCARDED:FITTED]]
     error, gain = fit.code_error(inputs, codes, LSB)
 
-    for level, code in zip(LEVELS_UA[DISCARDED:], codes):
+    for level, code in zip(LEVELS_UA[DISCARDED:FITTED], codes):
         print(f"IIN {level:5.2f} uA: code {code}")
+    for level, (_, code) in zip(LEVELS_UA[FITTED:], words[FITTED:]):
+        print(f"IIN {level:5.2f} uA: code {code} (for power, not fitted)")
     print(f"code_error_lsb = {abs(error):.4f}")
     print(f"code_gain_per_ua = {gain * 1e-6:.3f}")
 
