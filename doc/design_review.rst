@@ -347,6 +347,7 @@ The closest case is the p-copier's sensing loop at 36 uA at ss_hot_rclow,
      - adc_dc read power at 9.31 uA alone; at 10 uA the converter drew
        0.4017 mW.
      - misses the power row
-     - A 10 uA conversion joins the figure; bias branches that only set a
-       gate at a quarter unit, n-copier J at 11 units (note 6.1).
+     - A 10 uA conversion joins the figure. Trims of bias branches reached
+       0.3872 mW but were left out: each worsened dc_codes, transfer, zout
+       or the reference row by more than a tenth (note 6.1).
      - adc_dc

@@ -768,5 +768,20 @@ Each note gives the failure as it was met in a run, its cause and the fix.
       (J), 1.69 (n-copier's PC) and 5.54 LSB (VN2), and the keep-alives
       alone 5.04 LSB, so the figure moves by several LSB with any of these
       changes and no single branch carries it.
-   4. Landed: attempt 3 without the VPC line, 0.3872 mW and dc_codes 2.60
-      LSB at tt.
+   4. Attempt 3 without the VPC line (commit 0d6469c), in .ci/run in a
+      fresh clone, stopped after the benches below had finished: power
+      0.3872 mW; dc_codes 2.60, 7.21 and 2.67 LSB at tt, ss_hot and
+      ff_cold (2.43, 6.05 and 3.51 before), and at ss_cold the post
+      refused P = 0 with Q = 1 as before; transfer 8.48, 17.57 and 6.71
+      LSB at tt, ss_hot and ff_cold (8.64, 15.79, 6.19); zout 21.6, 18.6,
+      18.6 and 18.6 MOhm (21.6, 15.6, 18.7, 15.6); copier_pm 47.8 and 44.3
+      deg at tt and ss_hot. dc_codes at ss_hot worsened by 19 % and
+      transfer at ss_hot by 11 %, so it was left out and the circuit went
+      back to that of commit fc5575e. The follower of the p-copier runs at
+      about 4.2 uA with the VN2 line at a quarter, against 5 uA, which may
+      slow CP1's settling at ss_hot (note 4.9); that was not checked.
+
+   Open: the row misses. The bench change stays, so the row reads the
+   conversion at 10 uA. Any change tried here moved dc_codes by several
+   LSB at one corner or another, so a further attempt must be judged at
+   every corner of dc_codes and transfer before it lands.

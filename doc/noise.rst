@@ -123,13 +123,15 @@ low side by about a quarter.
 =======
 
 The supply current of each block was taken from VDDA over one conversion by
-``make bench-review BENCH=review_power CORNER=tt`` on the schematic at
-commit 28f85c4, before the n-copier's folded amplifier, with IIN = 9.31 uA.
-The row's own figure is that of adc_dc with the copiers extracted and IREF
-drawn through 10 MOhm with 1 pF, 0.4031 mW in the CI run of commit 2cc0cd3,
-which misses the 0.4 mW row by 3.1 uW. The figure follows the decisions of
-the measured conversion by up to 6 uW either way (failure notes 4.11 and
-5.7). The row counts VDDA alone; VDDD of the analog top (switch drivers,
+``make bench-review BENCH=review_power CORNER=tt`` on the schematic of
+commit fc5575e, with IIN held at 10 uA, the top of the input range. The
+row's own figure is that of adc_dc with the copiers extracted and IREF
+drawn through 10 MOhm with 1 pF: the largest VDDA power of the conversions
+after the two discarded ones, among them one at 10 uA. On that netlist it
+reads 0.4039 mW (0.4017 mW in the conversion at 10 uA), which misses the
+0.4 mW row. VDDA current rises by about 1.8 uA for each uA of IIN, and a
+conversion moves by up to 6 uW with its decisions (failure notes 5.7 and
+6.1). The row counts VDDA alone; VDDD of the analog top (switch drivers,
 comparator latches, bootstrap drivers) is not included.
 
 .. list-table::
@@ -142,21 +144,21 @@ comparator latches, bootstrap drivers) is not included.
      - 13.9
      - 0.025
    * - conveyor
-     - 17.7
-     - 0.032
+     - 18.6
+     - 0.034
    * - copier core (CN1, CN2, CP1)
-     - 109.3
-     - 0.197
+     - 110.6
+     - 0.199
    * - reference
-     - 67.5
+     - 67.4
      - 0.121
    * - comparator
-     - 14.8
+     - 15.2
      - 0.027
    * - total
-     - 223.2
-     - 0.4018
+     - 225.7
+     - 0.4062
 
-The reference is the largest block after the core, and no attempt has yet
-been made on its current. The power row has no margin for any added
-current, nor for the spread that the decisions give.
+The reference is the largest block after the core. The trims of bias
+branches in the copiers and the reference that were tried are in failure
+note 6.1, and none of them landed.

@@ -103,7 +103,7 @@ current, 1.25 uA.
      - 2 x 16/0.5
      - 3 x 4/0.35
    * - J, line unit, unit drain voltage
-     - 13.75 uA, 4/2 pfet, 0.32 V
+     - 15 uA, 4/2 pfet, 0.32 V
      - 10 uA, 10/1 nfet, 0.27 V
    * - J cascodes
      - 1 x 32/1.5
@@ -246,103 +246,101 @@ the n-copier's floor alone (15.9 to 18.5 nA) is above the budget.
 5.1 ncopier
 -----------
 
-This printout was made again by ``make size CELL=ncopier`` on the netlist
-whose J is 11 units (13.75 uA), one unit fewer than before, for the power
-row. M1 still works in the linear region at its lowest current, with 17 mV
-to spare at ss_cold, and the J units' noise falls slightly.
+This printout was made again on commit 8cb8d7a, after the n-copier's
+amplifier was folded. The M1 and Vds1 figures are those of the first cut.
 
 ::
 
    ncopier at tt (1.8 V, 27 C)
      Vds1                          0.158 V
-     J                             13.46 uA
-     M1 current                    13.46 to 49.46 uA
-     gm1                           115.0 to 119.2 uA/V (zero to full scale)
-     gds1/gm1                      0.23 to 2.02
-     Cg                            960 to 1095 fF
-     Cg/gm1 (tau)                  9.18 ns at most, limit applies at ss_hot
-     sampling loop time constant   10.52 ns at most
-     Vgs - Vth - Vds1              +44 mV lowest, +339 mV highest
-     M1 gate                       0.730 to 1.025 V
-     alpha = Cs/2Cg                3.90e-04 to 4.45e-04
-     injection, no dummy           -115.2 nA mean, 9.04 nA over the range
+     J                             14.69 uA
+     M1 current                    14.69 to 50.69 uA
+     gm1                           117.3 to 118.9 uA/V (zero to full scale)
+     gds1/gm1                      0.27 to 2.09
+     Cg                            969 to 1097 fF
+     Cg/gm1 (tau)                  9.23 ns at most, limit applies at ss_hot
+     sampling loop time constant   10.57 ns at most
+     Vgs - Vth - Vds1              +55 mV lowest, +350 mV highest
+     M1 gate                       0.740 to 1.035 V
+     alpha = Cs/2Cg                3.89e-04 to 4.41e-04
+     injection, no dummy           -115.0 nA mean, 9.39 nA over the range
      amplifier input noise         53.7 nV/rtHz (pair and loads, white)
      amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               16.7 nA       18.3 nA
-       amplifier pair and loads               54.6 nA       89.2 nA
-       Vds1 reference                        107.4 nA      175.5 nA
-       J units                                11.2 nA       10.8 nA
-       sum                                   122.1 nA      198.0 nA
+       M1 floor                               16.8 nA       18.4 nA
+       amplifier pair and loads               57.1 nA       91.9 nA
+       Vds1 reference                        112.2 nA      180.7 nA
+       J units                                11.6 nA       11.3 nA
+       sum                                   127.5 nA      203.9 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ss_hot (1.62 V, 125 C)
      Vds1                          0.207 V
-     J                             13.47 uA
-     M1 current                    13.47 to 49.47 uA
-     gm1                           96.3 to 92.3 uA/V (zero to full scale)
-     gds1/gm1                      0.20 to 1.98
-     Cg                            921 to 1083 fF
-     Cg/gm1 (tau)                  11.74 ns at most, limit 10 ns: missed
-     sampling loop time constant   13.48 ns at most
-     Vgs - Vth - Vds1              +69 mV lowest, +436 mV highest
-     M1 gate                       0.717 to 1.084 V
-     alpha = Cs/2Cg                3.87e-04 to 4.56e-04
-     injection, no dummy           -81.7 nA mean, 12.87 nA over the range
+     J                             14.69 uA
+     M1 current                    14.69 to 50.69 uA
+     gm1                           98.2 to 91.8 uA/V (zero to full scale)
+     gds1/gm1                      0.24 to 2.05
+     Cg                            931 to 1086 fF
+     Cg/gm1 (tau)                  11.83 ns at most, limit 10 ns: missed
+     sampling loop time constant   13.57 ns at most
+     Vgs - Vth - Vds1              +81 mV lowest, +449 mV highest
+     M1 gate                       0.729 to 1.098 V
+     alpha = Cs/2Cg                3.86e-04 to 4.51e-04
+     injection, no dummy           -81.3 nA mean, 13.27 nA over the range
      amplifier input noise         66.6 nV/rtHz (pair and loads, white)
      amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               15.8 nA       16.7 nA
-       amplifier pair and loads               45.7 nA       74.1 nA
-       Vds1 reference                         98.5 nA      159.6 nA
-       J units                                10.6 nA       10.0 nA
-       sum                                   110.2 nA      177.0 nA
+       M1 floor                               15.9 nA       16.7 nA
+       amplifier pair and loads               47.7 nA       76.2 nA
+       Vds1 reference                        102.8 nA      164.2 nA
+       J units                                11.0 nA       10.4 nA
+       sum                                   115.0 nA      182.1 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ff_cold (1.98 V, -40 C)
      Vds1                          0.123 V
-     J                             13.44 uA
-     M1 current                    13.44 to 49.44 uA
-     gm1                           135.2 to 150.0 uA/V (zero to full scale)
-     gds1/gm1                      0.27 to 2.07
-     Cg                            999 to 1105 fF
-     Cg/gm1 (tau)                  7.39 ns at most, limit applies at ss_hot
-     sampling loop time constant   8.58 ns at most
-     Vgs - Vth - Vds1              +33 mV lowest, +274 mV highest
-     M1 gate                       0.738 to 0.979 V
-     alpha = Cs/2Cg                3.91e-04 to 4.33e-04
-     injection, no dummy           -157.9 nA mean, 10.78 nA over the range
+     J                             14.67 uA
+     M1 current                    14.67 to 50.67 uA
+     gm1                           138.7 to 149.7 uA/V (zero to full scale)
+     gds1/gm1                      0.32 to 2.14
+     Cg                            1007 to 1107 fF
+     Cg/gm1 (tau)                  7.40 ns at most, limit applies at ss_hot
+     sampling loop time constant   8.47 ns at most
+     Vgs - Vth - Vds1              +42 mV lowest, +282 mV highest
+     M1 gate                       0.747 to 0.987 V
+     alpha = Cs/2Cg                3.90e-04 to 4.30e-04
+     injection, no dummy           -158.1 nA mean, 7.83 nA over the range
      amplifier input noise         43.5 nV/rtHz (pair and loads, white)
      amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               17.7 nA       20.1 nA
-       amplifier pair and loads               63.2 nA      103.8 nA
-       Vds1 reference                        117.8 nA      193.3 nA
-       J units                                11.8 nA       11.6 nA
-       sum                                   135.4 nA      220.6 nA
+       M1 floor                               17.9 nA       20.2 nA
+       amplifier pair and loads               66.1 nA      106.9 nA
+       Vds1 reference                        123.1 nA      199.1 nA
+       J units                                12.3 nA       12.1 nA
+       sum                                   141.4 nA      227.2 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
    ncopier at ss_cold (1.62 V, -40 C)
      Vds1                          0.138 V
-     J                             13.45 uA
-     M1 current                    13.45 to 49.45 uA
-     gm1                           140.7 to 163.1 uA/V (zero to full scale)
-     gds1/gm1                      0.17 to 1.59
-     Cg                            980 to 1095 fF
-     Cg/gm1 (tau)                  6.97 ns at most, limit applies at ss_hot
-     sampling loop time constant   8.10 ns at most
-     Vgs - Vth - Vds1              +17 mV lowest, +241 mV highest
-     M1 gate                       0.767 to 0.991 V
-     alpha = Cs/2Cg                3.89e-04 to 4.35e-04
-     injection, no dummy           -123.9 nA mean, 12.11 nA over the range
+     J                             14.67 uA
+     M1 current                    14.67 to 50.67 uA
+     gm1                           145.2 to 162.9 uA/V (zero to full scale)
+     gds1/gm1                      0.20 to 1.64
+     Cg                            988 to 1097 fF
+     Cg/gm1 (tau)                  6.80 ns at most, limit applies at ss_hot
+     sampling loop time constant   7.91 ns at most
+     Vgs - Vth - Vds1              +25 mV lowest, +249 mV highest
+     M1 gate                       0.775 to 0.999 V
+     alpha = Cs/2Cg                3.89e-04 to 4.32e-04
+     injection, no dummy           -124.2 nA mean, 9.19 nA over the range
      amplifier input noise         42.0 nV/rtHz (pair and loads, white)
      amplifier currents            tail 3.75 uA, folding sources 2 x 1.25 uA, Vds1 reference 3 x 1.25 uA
      sampled noise of one copy      rms over 0 to 2Ir    full scale
-       M1 floor                               18.3 nA       20.6 nA
-       amplifier pair and loads               51.9 nA       87.6 nA
-       Vds1 reference                        107.5 nA      181.6 nA
-       J units                                12.3 nA       12.1 nA
-       sum                                   121.4 nA      203.0 nA
+       M1 floor                               18.5 nA       20.7 nA
+       amplifier pair and loads               54.4 nA       90.5 nA
+       Vds1 reference                        112.7 nA      187.6 nA
+       J units                                12.8 nA       12.7 nA
+       sum                                   127.2 nA      209.7 nA
        budget (stretch)                       11.0 nA   (5 nA)
 
 5.2 pcopier

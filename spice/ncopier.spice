@@ -18,13 +18,11 @@ XCGR   IBN  IBN  VIO  VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 * J cascode gate
 * The sink of the PC diode is mirrored from IBP through a diode of its own.
 * Taken from V_IO, it copied the charge that every step of T kicks into the
-* sensing units' gates, and moved J while the copier held. The branch runs
-* at a quarter of a unit, which the 2 pF on PC allows. A narrower source
-* than 4 um carries more than its share, so the source is made long instead.
-XPCD   PC   PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=16 ad=0.203 as=0.203 pd=1.98 ps=1.98    $ Vsg 0.2 to 0.3 V above the cascode's
-XPCU   PCM  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ a quarter unit, 0.26 uA
-XPCM   PCM  PCM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58      $ density of the V_IO diode
-XPCN   PC   PCM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58      $ copy of PCM
+* sensing units' gates, and moved J while the copier held.
+XPCD   PC   PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.7 l=4 ad=0.203 as=0.203 pd=1.98 ps=1.98     $ Vsg 0.2 to 0.3 V above the cascode's
+XPCU   PCM  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
+XPCM   PCM  PCM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ as the V_IO diode
+XPCN   PC   PCM  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 1.25 uA, copy of PCM
 XCPC   VDDA PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, holds PC against the swing of H
 XCPD   VDDA PC   VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1 pF, as XCPC
 XCBP   VDDA IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ 2 pF, holds the J gates against kicks
@@ -54,7 +52,7 @@ XRN    VREF VRY  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XCRY   VSSA VRY  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ 40 fF, dominant pole of the follower loop
 
 * ----------------------------------------------------------------------------
-* J source, 11 units (13.75 uA)
+* J source, 12 units (15 uA)
 * ----------------------------------------------------------------------------
 
 XJ1    JS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
@@ -68,10 +66,11 @@ XJ8    JS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XJ9    JS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
 XJ10   JS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
 XJ11   JS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
+XJ12   JS   IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ unit
 XJC    H    PC   JS   JS   sky130_fd_pr__pfet_01v8 w=32 l=1.5 ad=9.28 as=9.28 pd=64.58 ps=64.58    $ cascode, long for output impedance
 
 * ----------------------------------------------------------------------------
-* Sensing common gate, 11 units (T sits at V_IO while sampling)
+* Sensing common gate, 12 units (T sits at V_IO while sampling)
 * ----------------------------------------------------------------------------
 
 XCG1   H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit of the replica
@@ -85,6 +84,7 @@ XCG8   H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 XCG9   H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit
 XCG10  H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit
 XCG11  H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit
+XCG12  H    IBN  T    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit
 
 * Hold path: H is joined to T so that J reaches T whatever the next stage's
 * terminal voltage. Its gate rises through a weak pull-up, so the join comes
@@ -98,7 +98,7 @@ XHTC   VSSD HTG  VSSD VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 * Copying transistor and regulated cascode
 * ----------------------------------------------------------------------------
 
-XM1A   D    G    VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58       $ W/L 3 in all, linear at 13.75 uA and -40 C
+XM1A   D    G    VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58       $ W/L 3 in all, linear at 15 uA and -40 C
 XM1B   D    G    VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58       $ unit
 XM1C   D    G    VSSA VSSA sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58       $ unit
 XM2A   T    GC   D    VSSA sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ two units, Vgs low enough for the pair at 125 C

@@ -19,10 +19,9 @@ XB11 VBS  VBS  VSSA VSSA sky130_fd_pr__nfet_01v8 w=10    l=1     ad=2.9    as=2.
 XBC3 VSSA VB   VSSA VSSA sky130_fd_pr__nfet_01v8 w=10    l=10    ad=2.9    as=2.9    pd=20.58  ps=20.58 $ decoupling, 0.9 pF
 
 * Second NMOS line for the sinks whose drains swing (follower, second stage),
-* so that their kickback stays off IBN. It runs at a quarter unit, from a
-* long source, because a source narrower than 4 um carries more than its share.
-XB6  VN2  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16   as=1.16   pd=8.58   ps=8.58  $ a quarter unit, 0.26 uA
-XB7  VN2  VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.625 l=1     ad=0.1812 as=0.1812 pd=1.83   ps=1.83  $ a quarter of a follower unit
+* so that their kickback stays off IBN.
+XB6  VN2  IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=4     l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58  $ PMOS unit
+XB7  VN2  VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5   l=1     ad=0.725  as=0.725  pd=5.58   ps=5.58  $ dense unit, a quarter of the gate load
 
 * PMOS cascode line, kept off IBP because the cascode drains swing
 XB8  VPC  VPC  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ long diode, so XPO keeps headroom under its cascode
@@ -111,7 +110,7 @@ XPC  H    VPC  PC   VDDA sky130_fd_pr__pfet_01v8 w=3     l=0.5   ad=0.87   as=0.
 XPC2 H    VPC  PC   VDDA sky130_fd_pr__pfet_01v8 w=3     l=0.5   ad=0.87   as=0.87   pd=6.58   ps=6.58  $ unit
 XCH  H    VSSA sky130_fd_pr__cap_mim_m3_1 w=23    l=23                                                  $ dominant pole, 1.06 pF
 XF1  VDDA H    F    VSSA sky130_fd_pr__nfet_01v8 w=12    l=0.5   ad=3.48   as=3.48   pd=24.58  ps=24.58 $ follower, one Vgs down into the gate range
-XF2  F    VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5   l=1     ad=0.725  as=0.725  pd=5.58   ps=5.58  $ four times the VN2 diode, about 4.2 uA in all
+XF2  F    VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5   l=1     ad=0.725  as=0.725  pd=5.58   ps=5.58  $ VN2 unit, 5 uA in all
 XF3  F    VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5   l=1     ad=0.725  as=0.725  pd=5.58   ps=5.58  $ unit
 XF4  F    VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5   l=1     ad=0.725  as=0.725  pd=5.58   ps=5.58  $ unit
 XF5  F    VN2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5   l=1     ad=0.725  as=0.725  pd=5.58   ps=5.58  $ unit

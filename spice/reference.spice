@@ -167,9 +167,9 @@ XSD2   OD R2R DM2  VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * make-before-break edges do not pull SUM or IS far.
 
 XD1    DM1 DM1  VSSA VSSA sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 18 uA at V_IO
-XPK1   DM1 IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keep-alive, 0.6 uA at tt (narrow, so more than a quarter unit)
+XPK1   DM1 IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ keep-alive, 1.25 uA
 XD2    DM2 DM2  VSSA VSSA sky130_fd_pr__nfet_01v8 w=140 l=1 ad=40.6 as=40.6 pd=280.58 ps=280.58      $ 18 uA at V_IO, as XD1
-XPK2   DM2 IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keep-alive, as XPK1
+XPK2   DM2 IBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ keep-alive, as XPK1
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

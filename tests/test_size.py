@@ -55,9 +55,9 @@ def test_extra_and_missing_units_are_named():
 
 
 def test_changed_parameter_is_caught_in_the_block():
-    larger = dataclasses.replace(size.NCOPIER, j_amps=15e-6)
+    larger = dataclasses.replace(size.NCOPIER, j_amps=16.25e-6)
     assert size.disagreements(larger, block("ncopier")) == [
-        "XJ12: the sizing has this J unit, the block does not"]
+        "XJ13: the sizing has this J unit, the block does not"]
     longer = dataclasses.replace(size.PCOPIER,
                                  amplifier=dataclasses.replace(size.PCOPIER.amplifier, pair=size.Shape(4, 1)))
     problems = size.disagreements(longer, block("pcopier"))
@@ -75,7 +75,7 @@ def test_rewired_device_is_named():
 
 def test_unit_counts_follow_the_currents():
     counts = size.unit_counts(size.NCOPIER)
-    assert counts == {"j": 11, "switch": 2, "tail": 3, "fold": 1}
+    assert counts == {"j": 12, "switch": 2, "tail": 3, "fold": 1}
     assert size.dummy_shape(size.NCOPIER) == (1, size.Shape(0.42, 0.15))
     assert size.dummy_shape(size.PCOPIER) == (1, size.Shape(0.42, 0.15))
     with pytest.raises(size.SizeError, match="J is 12.4"):
@@ -162,7 +162,7 @@ def test_ncopier_figures_from_the_law(kit):
     unit = size.NCOPIER.j_unit
     diode = math.log(size.LINE_AMPS / (I0 * unit.w / unit.l)) / (1 / A + 1 / B)
     j_unit = size.LINE_AMPS * math.exp((size.NCOPIER.j_vds - diode) / B)
-    j_amps = 11 * j_unit
+    j_amps = 12 * j_unit
     current = j_amps + 2 * size.IR
     assert found.j_amps == pytest.approx(j_amps, rel=1e-5)
     assert found.currents[0] == pytest.approx(j_amps) and found.currents[-1] == pytest.approx(current)

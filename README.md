@@ -75,7 +75,7 @@ capacitance and the reference's present input are in doc/failures.rst, note 4.11
 |---|---|---|---|---|---|---|
 | dc_codes_tt | at most 2 LSB | **2.43** LSB | tt | extracted | CI run | missed |
 | dc_codes | at most 2 LSB | **2.43**, **6.05**, **3.51**, no figure | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. At ss_cold the post refuses the run: the comparator gives P = 0 with Q = 1. At ss_hot the top levels' codes moved by up to 28 codes with changes to the reference alone (failure note 4.11) | missed |
-| power | at most 0.4 mW | **0.4031** mW from VDDA; VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. The figure follows the decisions of the measured conversion (failure note 5.7) | tt | extracted | CI run | missed |
+| power | at most 0.4 mW | **0.4039** mW from VDDA, the largest of the conversions after the two discarded ones, among them one at 10 uA (0.4017 mW); VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. Trims that met the row were left out (failure note 6.1) | tt | extracted | `signoff sim signoff/melsi.toml adc_dc --corner tt --at fclk=8e6`, commit fc5575e with the present bench | missed |
 | dc_codes_500k (stretch) | at most 2 LSB | 59.9 LSB | tt, 16 MHz | extracted | CI run | missed |
 | transfer | at most 0.5 LSB | **8.64**, **15.8**, **6.19**, **577** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | zout | at least 30 MOhm | **21.6**, **15.6**, **18.7**, **15.6** MOhm | each corner at 125 C | extracted | CI run | missed |
@@ -101,13 +101,14 @@ the converter's configuration, and the dummy's gate on the switch line by LVS of
 
 On the schematic the converter does better at typical, and the gap is the drawn copiers'
 signal-dependent held current (doc/failures.rst, note 5.6). The next table gives those runs, each
-one bench at one corner, at commits before the n-copier's folded regulation amplifier.
+one bench at one corner, at the commits named (the first two before the n-copier's folded
+regulation amplifier).
 
 | Figure | Corner | Source | Run |
 |---|---|---|---|
 | dc_codes 0.48 LSB (0.4007 mW) | tt | schematic | `make bench-review BENCH=adc_dc CORNER=tt`, commit 28f85c4 |
 | transfer 0.84 LSB | tt | schematic | `make bench-review BENCH=transfer CORNER=tt`, commit 1cba047 |
-| power 0.4018 mW (223.2 uA) | tt | schematic | `make bench-review BENCH=review_power CORNER=tt`, commit 28f85c4 |
+| power 0.4062 mW (225.7 uA) at IIN = 10 uA, conversion 2 | tt | schematic | `make bench-review BENCH=review_power CORNER=tt`, commit fc5575e |
 
 The noise and power table, with each part per copier and the SNDR that the parts imply, is in
 doc/noise.rst. The crossings of the ranges are recorded in doc/design_review.rst, Section 4.
@@ -135,7 +136,7 @@ because a switch joins its drain to the terminal while the copier holds.
 
 Two commands cover normal work:
 
-    make sim     # converts the eight DC levels at typical and prints the codes
+    make sim     # converts the eight DC levels and one at 10 uA at typical, and prints the codes
     make test    # what CI runs: pytest, make signoff (both configurations), then signoff/pending
 
 | Command | What it does |
