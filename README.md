@@ -62,7 +62,7 @@ released 0.3 us later, the second word was also 83 LSB off.
 ## 2 Results
 
 The table gives every row of the specification with the run that made its figure. The run is
-.ci/run in a fresh clone at commit 2cc0cd3 (2026-12-23), which ran `make test`: pytest, then
+.ci/run in a fresh clone at commit e800167 (2026-12-24), which ran `make test`: pytest, then
 signoff/copiers.toml and signoff/melsi.toml. Both configurations ended in SIGNOFF OPEN, so every
 row that fails stands in signoff/pending; neither is signed off. "Extracted" means that the
 copier core (CN1, CN2, CP1 and the routing switches) is simulated from its drawn layout and the
@@ -75,7 +75,7 @@ capacitance and the reference's present input are in doc/failures.rst, note 4.11
 |---|---|---|---|---|---|---|
 | dc_codes_tt | at most 2 LSB | **2.43** LSB | tt | extracted | CI run | missed |
 | dc_codes | at most 2 LSB | **2.43**, **6.05**, **3.51**, no figure | tt, ss_hot, ff_cold, ss_cold | extracted | CI run. At ss_cold the post refuses the run: the comparator gives P = 0 with Q = 1. At ss_hot the top levels' codes moved by up to 28 codes with changes to the reference alone (failure note 4.11) | missed |
-| power | at most 0.4 mW | **0.4039** mW from VDDA, the largest of the conversions after the two discarded ones, among them one at 10 uA (0.4017 mW); VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. Trims that met the row were left out (failure note 6.1) | tt | extracted | `signoff sim signoff/melsi.toml adc_dc --corner tt --at fclk=8e6`, commit fc5575e with the present bench | missed |
+| power | at most 0.4 mW | **0.4039** mW from VDDA, the largest of the conversions after the two discarded ones, among them one at 10 uA (0.4017 mW); VDDD of the analog top (switch drivers, comparator latches, bootstrap drivers) is not included. Trims that met the row were left out (failure note 6.1) | tt | extracted | CI run | missed |
 | dc_codes_500k (stretch) | at most 2 LSB | 59.9 LSB | tt, 16 MHz | extracted | CI run | missed |
 | transfer | at most 0.5 LSB | **8.64**, **15.8**, **6.19**, **577** LSB | tt, ss_hot, ff_cold, ss_cold | extracted | CI run | missed |
 | zout | at least 30 MOhm | **21.6**, **15.6**, **18.7**, **15.6** MOhm | each corner at 125 C | extracted | CI run | missed |
@@ -184,15 +184,19 @@ one other run beside it (12.5 on that of commit 2cc0cd3; runs outside the benche
 5.7), where it took at most 10.5 minutes with every bench at once
 in the CI runs before.
 
+At commit e800167 (adc_dc with its conversion at 10 uA, the copiers and the reference as at
+commit fc5575e), .ci/run took 4042 s (67.4 minutes) in a fresh clone with an empty HOME, exited 0
+and ended in SIGNOFF OPEN for both configurations, with the figures of the table in Section 2.
+
 The longest run of each bench with every bench running at once is given below, from the file
 times of the run folders of the CI run of commit 0062fb0, the slowest so far (levels from the
-full run at commit 28f85c4). Each bench's time-out in signoff/melsi.toml and
+full run at commit 28f85c4, and adc_dc, with its eleventh conversion, from that of commit e800167). Each bench's time-out in signoff/melsi.toml and
 signoff/copiers.toml is at least twice that figure; the time-outs were set from these figures
 after that run.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
 |---|---|---|---|
-| adc_dc | 5 (four corners, and 16 MHz at tt) | 22.8 | 50 |
+| adc_dc | 5 (four corners, and 16 MHz at tt) | 26.2 | 60 |
 | transfer | 4 | 29.4 | 60 |
 | loops | 4 | 5.6 | 12 |
 | zout | 4 (and 4 in copiers, 5.4) | 5.7 | 12 |
