@@ -127,8 +127,8 @@ The supply current of each block was taken from VDDA over one conversion by
 commit fc5575e, with IIN held at 10 uA, the top of the input range. The
 row's own figure is that of adc_dc with the copiers extracted and IREF
 drawn through 10 MOhm with 1 pF: the largest VDDA power of the conversions
-after the two discarded ones, among them one at 10 uA. On that netlist it
-reads 0.4039 mW (0.4017 mW in the conversion at 10 uA), which misses the
+after the two discarded ones, among them one at 10 uA. In the CI run of
+commit e800167 (the netlist of commit fc5575e) it reads 0.4039 mW (0.4017 mW in the conversion at 10 uA), which misses the
 0.4 mW row. VDDA current rises by about 1.8 uA for each uA of IIN, and a
 conversion moves by up to 6 uW with its decisions (failure notes 5.7 and
 6.1). The row counts VDDA alone; VDDD of the analog top (switch drivers,

@@ -189,17 +189,18 @@ commit fc5575e), .ci/run took 4042 s (67.4 minutes) in a fresh clone with an emp
 and ended in SIGNOFF OPEN for both configurations, with the figures of the table in Section 2.
 
 The longest run of each bench with every bench running at once is given below, from the file
-times of the run folders of the CI run of commit 0062fb0, the slowest so far (levels from the
-full run at commit 28f85c4, and adc_dc, with its eleventh conversion, from that of commit e800167). Each bench's time-out in signoff/melsi.toml and
-signoff/copiers.toml is at least twice that figure; the time-outs were set from these figures
-after that run.
+times of the run folders of the CI runs of commits 0062fb0 and e800167, the two slowest so far
+(levels from the full run at commit 28f85c4). Each bench's time-out in signoff/melsi.toml and
+signoff/copiers.toml is at least twice that figure. The zout time-out of the converter's
+configuration went from 12 to 14 minutes after the run of commit e800167, in which zout took 6.3
+minutes; CI has not run since that change.
 
 | Bench | Runs | Longest run (min) | Time-out (min) |
 |---|---|---|---|
 | adc_dc | 5 (four corners, and 16 MHz at tt) | 26.2 | 60 |
-| transfer | 4 | 29.4 | 60 |
+| transfer | 4 | 29.8 | 60 |
 | loops | 4 | 5.6 | 12 |
-| zout | 4 (and 4 in copiers, 5.4) | 5.7 | 12 |
+| zout | 4 (and 4 in copiers, 5.4) | 6.3 | 14 (12 in copiers) |
 | levels | 80 (20 samples a corner) | 2.5 | 6 |
 | refdroop | 4 | 4.2 | 10 |
 | noise | 4 | 0.3 | 2 |
